@@ -227,9 +227,11 @@ module viltra_ctrl_tb;
         check(!DONE && !READY && CODE == expected_code(), "PD clears DONE and READY, keeps CODE");
 
         // START while PD is high is ignored, also when START is still high at release
+        // (an edge within a clock of the PD release may go either way, so none is placed there)
         pulse_start();
         clocks(2);
         START = 1'b1;
+        clocks(3);
         wake();
         wait_done(30, seen);
         check(!seen, "START during PD ran no conversion");

@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile  Viltra build, benches and sign-off
+# ==============================================================================
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BUILD       = build
+
+export TMPDIR ?= /tmp
+
+.PHONY: all ctrl netlists logic convert pytest signoff test clean
+
+all: ctrl netlists
+
+# ------------------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------------------
+
+$(BUILD)/ctrl/viltra_ctrl.spice: rtl/viltra_ctrl.sv tools/synth_ctrl.ys tools/ctrl_spice.py
+	mkdir -p $(BUILD)/ctrl
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/ctrl/typ.lib
+	yosys -q -s tools/synth_ctrl.ys -l $(BUILD)/ctrl/synth.log > /dev/null
+	$(PYTHON) tools/ctrl_spice.py $(BUILD)/ctrl/viltra_ctrl.json $@
+
+ctrl: $(BUILD)/ctrl/viltra_ctrl.spice
+
+# RTL and the synthesized gates run the same testbench
+logic: ctrl
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/rtl.vvp rtl/viltra_ctrl.sv rtl/tb/viltra_ctrl_tb.sv
+	iverilog -g2012 -gno-specify -o $(BUILD)/logic/gates.vvp $(BUILD)/ctrl/viltra_ctrl.v \
+	    $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v rtl/tb/viltra_ctrl_tb.sv 2> $(BUILD)/logic/gates.warnings
+	vvp -n $(BUILD)/logic/rtl.vvp > $(BUILD)/logic/rtl.log
+	vvp -n $(BUILD)/logic/gates.vvp > $(BUILD)/logic/gates.log
+	$(PYTHON) tools/logic_figures.py $(BUILD)/logic/rtl.log $(BUILD)/logic/gates.log
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) tools/gen_lines.py
+	$(PYTHON) tools/gen_mux.py
+	git diff --exit-code -- cells/viltra_fine_line.spice cells/viltra_coarse_line.spice cells/viltra_mux.spice
+
+# ------------------------------------------------------------------------------
+# Benches and sign-off
+# ------------------------------------------------------------------------------
+
+convert: ctrl
+	VILTRA_PLAN=one signoff sim signoff/viltra.toml convert --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/viltra.toml
+
+test: all pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,114 @@
+# ==============================================================================
+# viltra_measure.py  Figures from conversion and launch runs
+# ==============================================================================
+"""Equivalent codes, codes, resolution, power and validity of a set of codes."""
+
+import math
+import re
+
+FULL_SCALE = 255
+SPAN_C = 100.0
+
+
+class MeasureError(ValueError):
+    """A run left no figure that can be trusted."""
+
+
+# ------------------------------------------------------------------------------
+# Reading ngspice output
+# ------------------------------------------------------------------------------
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\b", re.M)
+
+
+def values(text):
+    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
+    found = {}
+    for name, number in _VALUE.findall(text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def need(found, *names):
+    """The named values, each a finite number, or MeasureError."""
+    picked = []
+    for name in names:
+        if name.lower() not in found:
+            raise MeasureError(f"no value for {name}")
+        value = found[name.lower()]
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        picked.append(value)
+    return picked
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def code_from_levels(levels, vdd):
+    """An 8-bit code from the voltages of CODE7 .. CODE0, most significant first."""
+    if len(levels) != 8:
+        raise MeasureError(f"a code has 8 bits, not {len(levels)}")
+    code = 0
+    for level in levels:
+        if not math.isfinite(level) or 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"a CODE bit sits at {level:.3g} V, neither low nor high")
+        code = code * 2 + (level >= 0.8 * vdd)
+    return code
+
+
+def equivalent_code(selected, tau_ns, launch_to_check_ns, period_ns):
+    """Fractional code X at which the delay through tap X equals one period.
+
+    The edge launched at one clock edge reaches the comparator through tap
+    `selected` after launch_to_check_ns; each tap further adds tau_ns.
+    """
+    if tau_ns <= 0 or period_ns <= 0:
+        raise MeasureError("the cell delay and the period must be positive")
+    return selected + (period_ns - launch_to_check_ns) / tau_ns
+
+
+def cell_delay(tap_times_ns):
+    """Mean cell delay from the fall times of taps {index: time}, by a least-squares line."""
+    if len(tap_times_ns) < 2:
+        raise MeasureError("the cell delay needs two taps or more")
+    taps = sorted(tap_times_ns)
+    mean_tap = sum(taps) / len(taps)
+    mean_time = sum(tap_times_ns[tap] for tap in taps) / len(taps)
+    spread = sum((tap - mean_tap) ** 2 for tap in taps)
+    slope = sum((tap - mean_tap) * (tap_times_ns[tap] - mean_time) for tap in taps) / spread
+    if slope <= 0:
+        raise MeasureError("later taps fell earlier: the edge did not travel down the line")
+    return slope
+
+
+def is_valid(code_cold, code_room, code_hot):
+    """Monotonic codes at 0, 27 and 100 C, neither end saturated."""
+    codes = (code_cold, code_room, code_hot)
+    return all(0 < code < FULL_SCALE for code in codes) and code_cold < code_room < code_hot
+
+
+def resolution(code_cold, code_hot):
+    """Degrees per LSB over the 0 to 100 C span."""
+    if code_hot <= code_cold:
+        raise MeasureError(f"the code at 100 C ({code_hot}) is not above the code at 0 C ({code_cold})")
+    return SPAN_C / (code_hot - code_cold)
+
+
+def first_code_error(first_code, settled_code):
+    return abs(first_code - settled_code)
+
+
+def power_uw(mean_supply_current_a, vdd):
+    """Mean power drawn from VDD, from the mean current that the supply source delivers."""
+    if not math.isfinite(mean_supply_current_a):
+        raise MeasureError("no supply current")
+    return abs(mean_supply_current_a) * vdd * 1e6
+
+
+def nearest_tap(equivalent_codes, target):
+    """The trim tap whose equivalent code is nearest the target; the lower tap on a tie."""
+    if not equivalent_codes:
+        raise MeasureError("no trim tap was measured")
+    return min(sorted(equivalent_codes), key=lambda tap: abs(equivalent_codes[tap] - target))

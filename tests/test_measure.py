@@ -1,0 +1,100 @@
+# ==============================================================================
+# test_measure.py  Known answers for the conversion figures
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import viltra_measure as measure  # noqa: E402
+
+
+# reading logs
+
+def test_values_reads_names_and_numbers():
+    found = measure.values("code7 = 1.2e+00\nnoise\n tdone = 2.5e-05 at= 1\n")
+    assert found == {"code7": 1.2, "tdone": 2.5e-05}
+
+
+def test_need_fails_on_missing_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.need({"a": 1.0}, "b")
+    with pytest.raises(measure.MeasureError):
+        measure.need({"a": math.nan}, "a")
+
+
+# codes
+
+def test_code_from_levels_msb_first():
+    assert measure.code_from_levels([1.2, 0, 0, 0, 0, 0, 0, 0], 1.2) == 128
+    assert measure.code_from_levels([0, 0, 0, 0, 0, 0, 0, 1.2], 1.2) == 1
+    assert measure.code_from_levels([0, 1.2, 0, 1.2, 0, 0, 1.2, 1.2], 1.2) == 83
+
+
+def test_code_from_levels_rejects_mid_level_and_wrong_width():
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels([0.6, 0, 0, 0, 0, 0, 0, 0], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels([0, 0, 0], 1.2)
+
+
+def test_equivalent_code_known_answer():
+    # tap 83 reaches the comparator 0.5 cell delays before the next clock edge
+    assert measure.equivalent_code(83, 1.67, 1000 - 0.835, 1000) == pytest.approx(83.5)
+    # an edge later than the period gives a code below the selected tap
+    assert measure.equivalent_code(83, 2.0, 1010.0, 1000) == pytest.approx(78.0)
+
+
+def test_equivalent_code_rejects_bad_delay():
+    with pytest.raises(measure.MeasureError):
+        measure.equivalent_code(83, 0.0, 900, 1000)
+
+
+def test_cell_delay_fits_a_line():
+    times = {31: 100.0 + 31 * 1.67, 127: 100.0 + 127 * 1.67, 223: 100.0 + 223 * 1.67}
+    assert measure.cell_delay(times) == pytest.approx(1.67)
+
+
+def test_cell_delay_rejects_backwards_edge_and_one_tap():
+    with pytest.raises(measure.MeasureError):
+        measure.cell_delay({31: 200.0, 223: 100.0})
+    with pytest.raises(measure.MeasureError):
+        measure.cell_delay({31: 200.0})
+
+
+def test_validity():
+    assert measure.is_valid(47, 83, 194)
+    assert not measure.is_valid(0, 83, 194)
+    assert not measure.is_valid(47, 83, 255)
+    assert not measure.is_valid(83, 47, 194)
+    assert not measure.is_valid(47, 194, 83)
+
+
+def test_resolution_known_answer_and_order():
+    assert measure.resolution(47, 194) == pytest.approx(100 / 147)
+    with pytest.raises(measure.MeasureError):
+        measure.resolution(194, 47)
+
+
+def test_first_code_error_both_orders():
+    assert measure.first_code_error(84, 83) == 1
+    assert measure.first_code_error(83, 84) == 1
+
+
+def test_power_known_answer():
+    # the supply source reports the current it delivers as negative
+    assert measure.power_uw(-25e-6, 1.2) == pytest.approx(30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.power_uw(math.nan, 1.2)
+
+
+def test_nearest_tap_both_orders():
+    assert measure.nearest_tap({2: 70.0, 3: 81.0, 4: 92.0}, 83) == 3
+    assert measure.nearest_tap({4: 92.0, 3: 81.0, 2: 70.0}, 83) == 3
+    assert measure.nearest_tap({5: 84.0, 4: 82.0}, 83) == 4
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_tap({}, 83)

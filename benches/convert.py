@@ -12,7 +12,6 @@ synthesized kit-cell netlist.
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,214 +20,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
-KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-PERIOD_NS = 1000.0
-TARGET_CODE = 83
-TRIM_TAPS = 8
-FIRST_TRIM = 3
-GEOMETRIC_STEP = 1.093
-SELECTED_TAP = 83
-TAPS_FOR_TAU = (31, 95, 159, 223)
-
-SEL_BITS = [f"SEL{bit}" for bit in range(7, -1, -1)]
-CODE_BITS = [f"CODE{bit}" for bit in range(7, -1, -1)]
-
-
-# ------------------------------------------------------------------------------
-# Deck pieces
-# ------------------------------------------------------------------------------
-
-def header(temp):
-    """The tool's header with this run's own temperature in place of the corner's."""
-    lines = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
-             if not line.lower().startswith(".temp")]
-    return "\n".join(lines + [f".temp {temp}"]) + "\n"
-
-
-def netlist():
-    return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{ROOT}/cells/viltra_analog.spice"\n'
-
-
-def driven(name, source):
-    """A digital input: a source with 200 ps edges and 1 kOhm behind a kit inverter.
-
-    The source carries the complement of the wanted level.
-    """
-    return (f"V{name} {name}_src 0 {source}\n"
-            f"R{name} {name}_src {name}_drv 1k\n"
-            f"XI{name} {name} {name}_drv vdd 0 sg13g2_inv_1\n")
-
-
-def clock(first_rise_ns, duty=0.5):
-    """CLK rising at first_rise_ns and every period after; the source is inverted."""
-    high = PERIOD_NS * duty
-    return driven("CLK", f"pulse({{vdd}} 0 {first_rise_ns}n 200p 200p {high - 0.2}n {PERIOD_NS}n)")
-
-
-def level(name, high):
-    return driven(name, "0" if high else "{vdd}")
-
-
-def step(name, at_ns, rising):
-    start, end = ("{vdd}", "0") if rising else ("0", "{vdd}")
-    return driven(name, f"pwl(0 {start} {at_ns}n {start} {at_ns + 0.2}n {end})")
-
-
-def trim_inputs(tap):
-    return "".join(level(f"TRIM{bit}", (tap >> bit) & 1) for bit in range(3))
-
-
-def loads(nodes):
-    """Each output that leaves the macro drives a kit inverter input."""
-    return "".join(f"XL{node} {node}_load {node} vdd 0 sg13g2_inv_1\n" for node in nodes)
-
-
-ANALOG = ("XANALOG vdd 0 CLK EN LAUNCH PRE " + " ".join(SEL_BITS)
-          + " TRIM0 TRIM1 TRIM2 DEC CLKI viltra_analog\n")
-
-
-def cosim_control(vvp):
-    inputs = ["CLKI", "RST_N", "PD", "START", "DEC"]
-    outputs = ["EN", "LAUNCH", "PRE", *SEL_BITS, *CODE_BITS, "DONE", "READY"]
-    digital_in = " ".join(f"d_{node}" for node in inputs)
-    digital_out = " ".join(f"d_{node}" for node in outputs)
-    return (f"AIN [{' '.join(inputs)}] [{digital_in}] to_logic\n"
-            f".model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)\n"
-            f"ACTRL [{digital_in}] [{digital_out}] control\n"
-            f'.model control d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p\n'
-            f"AOUT [{digital_out}] [{' '.join(outputs)}] to_analog\n"
-            f".model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
-            f"input_load=1f t_rise=100p t_fall=100p)\n")
-
-
-# ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-def run(folder, text):
-    """Run one deck in its own folder; the log text, or an exception on any failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    started = time.time()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"{folder.name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
-    seconds = time.time() - started
-    print(f"# {folder.name}: {seconds:.0f} s", flush=True)
-    return log
-
-
-def launch_deck(temp, trim, selected):
-    """One launch through the lines with a fixed tap: the trim search's short bench."""
-    launch_ns, stop_ns = 200.0, 200.0 + 1.6 * PERIOD_NS
-    lines = [f"* viltra launch, trim {trim}, tap {selected}", header(temp), netlist(),
-             f'.include "{os.path.expandvars(KIT_CELLS)}"\n', "Vdd vdd 0 {vdd}\n", ANALOG,
-             clock(launch_ns), level("EN", True), step("LAUNCH", launch_ns, True),
-             driven("PRE", f"pwl(0 {{vdd}} {launch_ns}n {{vdd}} {launch_ns + 0.2}n 0 "
-                           f"{launch_ns + 300}n 0 {launch_ns + 300.2}n {{vdd}})"),
-             trim_inputs(trim), "".join(level(f"SEL{bit}", (selected >> bit) & 1) for bit in range(8)),
-             loads(["DEC"]), ".control\n",
-             "save " + " ".join(f"v(t{tap})" for tap in TAPS_FOR_TAU) + " v(xanalog.dly) v(clki)\n",
-             f"tran 5n {stop_ns}n\n"]
-    for tap in TAPS_FOR_TAU:
-        lines.append(f"meas tran fall{tap} when v(t{tap})={{vdd/2}} fall=1\n")
-    lines += ["meas tran clk1 when v(clki)={vdd/2} rise=1\n", "meas tran clk2 when v(clki)={vdd/2} rise=2\n",
-              "meas tran check when v(xanalog.dly)={vdd/2} rise=1\n", ".endc\n.end\n"]
-    return "".join(lines).replace("v(t", "v(xanalog.t")
-
-
-def equivalent(log):
-    found = measure.values(log)
-    clk1, clk2, check = measure.need(found, "clk1", "clk2", "check")
-    taps = {tap: measure.need(found, f"fall{tap}")[0] * 1e9 for tap in TAPS_FOR_TAU}
-    tau = measure.cell_delay(taps)
-    period = (clk2 - clk1) * 1e9
-    return measure.equivalent_code(SELECTED_TAP, tau, (check - clk1) * 1e9, period), tau
-
-
-def conversion_deck(temp, trim, vvp, first_after_wake):
-    """RST_N released at 0.3 us; START held early, so the conversion follows READY.
-
-    A settled run starts with PD low; a wake run holds PD until just after a
-    rising CLK edge, the latest point for the wait.
-    """
-    wake_ns = 1050.0
-    stop_ns = (wake_ns if first_after_wake else 0) + 29 * PERIOD_NS
-    lines = [f"* viltra conversion at {temp} C{' after wake' if first_after_wake else ''}", header(temp),
-             netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', "Vdd vdd 0 {vdd}\n", ANALOG,
-             clock(1000.0), step("RST_N", 300.0, True),
-             step("PD", wake_ns, False) if first_after_wake else level("PD", False),
-             step("START", 1500.0, True), trim_inputs(trim), cosim_control(vvp),
-             loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
-             "save " + " ".join(f"v({node})" for node in CODE_BITS + ["DONE", "READY"]) + "\n",
-             f"tran 10n {stop_ns}n\n",
-             "meas tran done_at when v(DONE)={vdd/2} rise=1\n"]
-    lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
-    lines += [".endc\n.end\n"]
-    return "".join(lines)
-
-
-def code_of(log, vdd):
-    found = measure.values(log)
-    measure.need(found, "done_at")
-    return measure.code_from_levels(measure.need(found, *[bit.lower() for bit in CODE_BITS]), vdd)
-
-
-def power_deck(trim):
-    """The kit-cell control converting; power is the mean over the steps of one conversion.
-
-    Back to back, a conversion takes 18 periods, two of them with the line idle,
-    so the mean over the 16 stepping periods is the higher figure.
-    """
-    stop_ns = 29 * PERIOD_NS
-    code = " ".join(CODE_BITS)
-    lines = ["* viltra active power, control as kit cells", header(27), netlist(),
-             f'.include "{ROOT}/cells/viltra_top.spice"\n', f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
-             "Vdd vdd 0 {vdd}\n",
-             f"XTOP vdd 0 CLK RST_N PD START TRIM0 TRIM1 TRIM2 {code} DONE READY viltra_top\n",
-             clock(1000.0), step("RST_N", 300.0, True), level("PD", False), step("START", 1500.0, True),
-             trim_inputs(trim), loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
-             "save v(DONE) v(xtop.launch) i(Vdd)\n", f"tran 10n {stop_ns}n\n",
-             "meas tran first_launch when v(xtop.launch)={vdd/2} rise=1\n",
-             "meas tran done_at when v(DONE)={vdd/2} rise=1\n",
-             "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n", ".endc\n.end\n"]
-    return "".join(lines)
-
-
-# ------------------------------------------------------------------------------
-# Bench
-# ------------------------------------------------------------------------------
-
-def build_control(folder):
-    vvp = folder / "ctrl.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/viltra_ctrl.sv")], check=True)
-    return vvp.name
-
-
-def trim_search(folder):
-    """Launch at one tap, predict the tap nearest the target from the geometric steps, check it."""
-    measured = {}
-    log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP))
-    measured[FIRST_TRIM], tau = equivalent(log)
-    offset = SELECTED_TAP - measured[FIRST_TRIM] + PERIOD_NS / tau
-
-    # X + M' scales with 1/R; M' is measured at the first tap
-    for _ in range(3):
-        guesses = {tap: (measured[FIRST_TRIM] + offset) * GEOMETRIC_STEP ** (FIRST_TRIM - tap) - offset
-                   for tap in range(TRIM_TAPS)}
-        best = measure.nearest_tap(guesses, TARGET_CODE)
-        if best in measured:
-            break
-        measured[best], _ = equivalent(run(folder / f"launch_trim{best}", launch_deck(27, best, SELECTED_TAP)))
-    best = measure.nearest_tap(measured, TARGET_CODE)
-    return best, measured[best], tau
+from viltra_decks import build_control, code_of, conversion_deck, power_deck, run, trim_search  # noqa: E402
 
 
 def main():
@@ -241,7 +33,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vvp = build_control(folder)
-    started = time.process_time()
+    started = time.time()
 
     trim, eq_code, tau = trim_search(folder)
     print(f"trim_tap = {trim}")
@@ -270,7 +62,7 @@ def main():
     if "power" in logs:
         supply, = measure.need(measure.values(logs["power"]), "supply")
         print(f"power_uw = {measure.power_uw(supply, vdd):.3f}")
-    print(f"# cpu_s = {time.process_time() - started:.1f}")
+    print(f"# wall_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":

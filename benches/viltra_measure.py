@@ -112,3 +112,23 @@ def nearest_tap(equivalent_codes, target):
     if not equivalent_codes:
         raise MeasureError("no trim tap was measured")
     return min(sorted(equivalent_codes), key=lambda tap: abs(equivalent_codes[tap] - target))
+
+
+def code_gain(code_cold, code_hot):
+    """LSB per degree over the 0 to 100 C span, from equivalent codes."""
+    gain = (code_hot - code_cold) / SPAN_C
+    if gain <= 0:
+        raise MeasureError(f"the code falls from {code_cold:.2f} at 0 C to {code_hot:.2f} at 100 C")
+    return gain
+
+
+def supply_sensitivity(codes_by_vdd, gain_lsb_per_c):
+    """The steepest change of the code per mV between neighbouring supplies, in degrees per mV."""
+    if len(codes_by_vdd) < 2:
+        raise MeasureError("supply sensitivity needs codes at two supplies or more")
+    if gain_lsb_per_c <= 0:
+        raise MeasureError("the code gain must be positive")
+    supplies = sorted(codes_by_vdd)
+    slopes = [abs(codes_by_vdd[high] - codes_by_vdd[low]) / ((high - low) * 1e3)
+              for low, high in zip(supplies, supplies[1:])]
+    return max(slopes) / gain_lsb_per_c

@@ -98,3 +98,28 @@ def test_nearest_tap_both_orders():
     assert measure.nearest_tap({5: 84.0, 4: 82.0}, 83) == 4
     with pytest.raises(measure.MeasureError):
         measure.nearest_tap({}, 83)
+
+
+# supply
+
+def test_code_gain_known_answer_and_sign():
+    assert measure.code_gain(47.0, 194.0) == pytest.approx(1.47)
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain(194.0, 47.0)
+
+
+def test_supply_sensitivity_picks_the_steeper_segment_in_both_orders():
+    # 0.6 LSB over 120 mV below nominal, 1.2 LSB above, gain 1.47 LSB/C
+    codes = {1.08: 82.4, 1.2: 83.0, 1.32: 84.2}
+    expected = (1.2 / 120) / 1.47
+    assert measure.supply_sensitivity(codes, 1.47) == pytest.approx(expected)
+    swapped = {1.08: 81.8, 1.2: 83.0, 1.32: 83.6}
+    assert measure.supply_sensitivity(swapped, 1.47) == pytest.approx(expected)
+    assert measure.supply_sensitivity(dict(reversed(list(codes.items()))), 1.47) == pytest.approx(expected)
+
+
+def test_supply_sensitivity_needs_two_supplies_and_a_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_sensitivity({1.2: 83.0}, 1.47)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_sensitivity({1.08: 83.0, 1.2: 83.1}, 0.0)

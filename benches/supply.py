@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# supply.py  Supply sensitivity from equivalent codes at 27 C
+# ==============================================================================
+"""Equivalent codes from single launches at 1.08, 1.20 and 1.32 V and 27 C, and
+the code gain from launches at 0 and 100 C, after the trim search."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import viltra_measure as measure  # noqa: E402
+from viltra_decks import SELECTED_TAP, equivalent, launch_deck, run, trim_search  # noqa: E402
+
+SUPPLIES = (1.08, 1.20, 1.32)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    trim, _, _ = trim_search(folder)
+    print(f"trim_tap = {trim}")
+
+    points = {f"vdd{vdd:.2f}": (27, vdd) for vdd in SUPPLIES} | {"cold": (0, 1.2), "hot": (100, 1.2)}
+    with ThreadPoolExecutor(len(points)) as pool:
+        futures = {name: pool.submit(run, folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, vdd))
+                   for name, (temp, vdd) in points.items()}
+        codes = {name: equivalent(future.result())[0] for name, future in futures.items()}
+
+    for name, code in codes.items():
+        print(f"eq_code_{name.replace('.', 'p')} = {code:.3f}")
+    gain = measure.code_gain(codes["cold"], codes["hot"])
+    sensitivity = measure.supply_sensitivity({vdd: codes[f"vdd{vdd:.2f}"] for vdd in SUPPLIES}, gain)
+    print(f"gain_lsb_per_c = {gain:.4f}")
+    print(f"sensitivity_c_per_mv = {sensitivity:.5f}")
+
+
+if __name__ == "__main__":
+    main()

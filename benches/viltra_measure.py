@@ -132,3 +132,38 @@ def supply_sensitivity(codes_by_vdd, gain_lsb_per_c):
     slopes = [abs(codes_by_vdd[high] - codes_by_vdd[low]) / ((high - low) * 1e3)
               for low, high in zip(supplies, supplies[1:])]
     return max(slopes) / gain_lsb_per_c
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def averaged_noise_rms(frequencies, densities, window_s):
+    """RMS of a noise averaged over a window, from its spectral density per root hertz.
+
+    Averaging over T weights the power spectrum by sinc^2(pi f T); the band is
+    the one given, integrated by trapezoids on the points given.
+    """
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("the noise spectrum needs two points or more, each with a density")
+    if window_s <= 0:
+        raise MeasureError("the averaging window must be positive")
+    points = sorted(zip(frequencies, densities))
+    if points[0][0] <= 0 or any(not math.isfinite(density) or density < 0 for _, density in points):
+        raise MeasureError("the noise spectrum has a frequency at or below 0, or a density that is no number")
+
+    def weighted(frequency, density):
+        argument = math.pi * frequency * window_s
+        return density ** 2 * (math.sin(argument) / argument) ** 2
+
+    total = 0.0
+    for (f_low, d_low), (f_high, d_high) in zip(points, points[1:]):
+        total += 0.5 * (weighted(f_low, d_low) + weighted(f_high, d_high)) * (f_high - f_low)
+    return math.sqrt(total)
+
+
+def noise_in_degrees(relative_rms, full_count, gain_lsb_per_c):
+    """A relative error of the cell current moves the code by full_count times itself."""
+    if gain_lsb_per_c <= 0 or full_count <= 0:
+        raise MeasureError("the count and the code gain must be positive")
+    return relative_rms * full_count / gain_lsb_per_c

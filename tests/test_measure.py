@@ -123,3 +123,40 @@ def test_supply_sensitivity_needs_two_supplies_and_a_gain():
         measure.supply_sensitivity({1.2: 83.0}, 1.47)
     with pytest.raises(measure.MeasureError):
         measure.supply_sensitivity({1.08: 83.0, 1.2: 83.1}, 0.0)
+
+
+# noise
+
+def _flat(density, low, high, count=20000):
+    frequencies = [low + (high - low) * index / (count - 1) for index in range(count)]
+    return frequencies, [density] * count
+
+
+def test_averaged_noise_of_a_flat_band_with_a_short_window():
+    frequencies, densities = _flat(1e-9, 1e3, 1e5)
+    assert measure.averaged_noise_rms(frequencies, densities, 1e-9) == pytest.approx(1e-9 * math.sqrt(1e5 - 1e3), rel=1e-3)
+
+
+def test_averaged_noise_of_a_wide_band_is_set_by_the_window():
+    # the integral of sinc^2(pi f T) over all f > 0 is 1 / (2 T)
+    frequencies, densities = _flat(1e-9, 1e3, 1e9, count=400000)
+    assert measure.averaged_noise_rms(frequencies, densities, 1e-6) == pytest.approx(1e-9 * math.sqrt(0.5e6), rel=0.02)
+
+
+def test_averaged_noise_order_and_bad_input():
+    frequencies, densities = _flat(1e-9, 1e3, 1e5, count=50)
+    forward = measure.averaged_noise_rms(frequencies, densities, 1e-6)
+    assert measure.averaged_noise_rms(frequencies[::-1], densities[::-1], 1e-6) == pytest.approx(forward)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_noise_rms([1e3], [1e-9], 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_noise_rms([1e3, 2e3], [1e-9, math.nan], 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_noise_rms([1e3, 2e3], [1e-9, 1e-9], 0.0)
+
+
+def test_noise_in_degrees_known_answer():
+    # 3.7e-4 of the current moves a 600-count code by 0.22 LSB, 0.15 C at 1.47 LSB/C
+    assert measure.noise_in_degrees(3.7e-4, 600, 1.47) == pytest.approx(0.151, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_in_degrees(3.7e-4, 600, 0.0)

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# noise.py  Single-conversion noise estimate from .noise of the bias path
+# ==============================================================================
+"""ngspice has no periodic noise analysis and its devices are silent in a
+transient, so this is an estimate. The current of one replica cell source, fed
+from the bias core with the lines as its gate load, is taken through .noise from
+1 kHz to 10 MHz and averaged over one line traversal. It is referred to degrees
+through the count and code gain of launches at this corner, in place of the
+model. The replica's own source noise counts in full, although the cells of a
+traversal average theirs."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import viltra_measure as measure  # noqa: E402
+from viltra_decks import (PERIOD_NS, SELECTED_TAP, equivalent, header, launch_deck, run,  # noqa: E402
+                          trim_inputs, trim_search)
+
+TRAVERSAL_S = 1e-6
+TAPS = " ".join(f"T{tap}" for tap in range(256))
+
+
+def noise_deck(trim):
+    return "".join([
+        "* viltra noise of the cell current\n", header(27),
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n',
+        ".options sparse\n",
+        "VEN en 0 {vdd}\nVIN linein 0 {vdd}\n", trim_inputs(trim),
+        "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
+        "XCOARSE vdd vdd 0 0 vbp vbpc linein co viltra_coarse_line\n",
+        f"XFINE vdd vdd 0 0 vbp vbpc co {TAPS} viltra_fine_line\n",
+        "XWVBP vbp 0 cparasitic c=1p\nXWVBPC vbpc 0 cparasitic c=1p\n",
+        "* replica cell source into the switching threshold\n",
+        "XREPU mid vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
+        "XREPC drain vbpc mid vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
+        "VSENSE drain half 0\nVHALF half 0 {vdd/2}\n",
+        "HSENSE sense 0 VSENSE 1\nRSENSE sense 0 1meg\n",
+        ".control\n", "op\n", "print i(VSENSE)\n",
+        "noise v(sense) Vdd dec 20 1k 10meg\n", "setplot noise1\n",
+        "wrdata spectrum.txt onoise_spectrum\n", ".endc\n.end\n"])
+
+
+def spectrum(path):
+    frequencies, densities = [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 2:
+            frequencies.append(float(words[0]))
+            densities.append(float(words[1]))
+    return frequencies, densities
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    trim, code_room, tau = trim_search(folder)
+    print(f"trim_tap = {trim}")
+
+    points = {"cold": 0, "hot": 100}
+    with ThreadPoolExecutor(len(points) + 1) as pool:
+        futures = {name: pool.submit(run, folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP))
+                   for name, temp in points.items()}
+        noise = pool.submit(run, folder / "noise", noise_deck(trim))
+        codes = {name: equivalent(future.result())[0] for name, future in futures.items()}
+        log = noise.result()
+
+    current, = measure.need(measure.values(log), "i(vsense)")
+    frequencies, densities = spectrum(folder / "noise" / "spectrum.txt")
+    relative = measure.averaged_noise_rms(frequencies, densities, TRAVERSAL_S) / abs(current)
+    gain = measure.code_gain(codes["cold"], codes["hot"])
+    count = PERIOD_NS / tau
+    print(f"cell_current_ua = {abs(current) * 1e6:.4f}")
+    print(f"current_noise_rel = {relative:.4e}")
+    print(f"count_27c = {count:.2f}")
+    print(f"gain_lsb_per_c = {gain:.4f}")
+    print(f"rms_c = {measure.noise_in_degrees(relative, count, gain):.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -22,6 +22,7 @@ from viltra_decks import (PERIOD_NS, SELECTED_TAP, equivalent, header, launch_de
                           trim_inputs, trim_search)
 
 TRAVERSAL_S = 1e-6
+SENSE_GAIN = 1e6
 TAPS = " ".join(f"T{tap}" for tap in range(256))
 
 
@@ -39,7 +40,7 @@ def noise_deck(trim):
         "XREPU mid vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
         "XREPC drain vbpc mid vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
         "VSENSE drain half 0\nVHALF half 0 {vdd/2}\n",
-        "HSENSE sense 0 VSENSE 1\nRSENSE sense 0 1meg\n",
+        "HSENSE sense 0 VSENSE 1e6\n",
         ".control\n", "op\n", "print i(VSENSE)\n",
         "noise v(sense) Vdd dec 20 1k 10meg\n", "setplot noise1\n",
         "wrdata spectrum.txt onoise_spectrum\n", ".endc\n.end\n"])
@@ -70,7 +71,7 @@ def main():
 
     current, = measure.need(measure.values(log), "i(vsense)")
     frequencies, densities = spectrum(folder / "noise" / "spectrum.txt")
-    relative = measure.averaged_noise_rms(frequencies, densities, TRAVERSAL_S) / abs(current)
+    relative = measure.averaged_noise_rms(frequencies, densities, TRAVERSAL_S) / (abs(current) * SENSE_GAIN)
     gain = measure.code_gain(codes["cold"], codes["hot"])
     count = PERIOD_NS / tau
     print(f"cell_current_ua = {abs(current) * 1e6:.4f}")

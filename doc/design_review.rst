@@ -1,0 +1,116 @@
+=============================
+Viltra design review findings
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before design work, and a second time from the plan and
+the specification alone. Each finding below held when it was worked through. The
+table gives the failing case, its severity, the fix and the test or run that
+covers it. A finding whose part is not built yet names the step that will cover
+it, and stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A coarse cell with 16 load units delays by about 12.8 fine delays, not
+       16, because of its fixed node capacitance. M' falls to about 414 and the
+       resolution to 0.82 °C/LSB.
+     - high
+     - The coarse count and load follow the ratio measured at each corner, so
+       that M' stays within 517 ± 10.
+     - ``ratio`` bench (ratio and M' at tt, ss, ff); ``resolution`` row
+   * - 2
+     - 288 cell legs with one off PMOS each leak 1.4 to 5.6 µA at ff, 1.32 V,
+       100 °C, over the 1 µA standby limit.
+     - high
+     - VBP and VBPC pulled to VDD in PD, a footer under the pull-downs, a
+       header over the output inverters, MUX and SAFF, and about 36 flip-flops
+       in the control.
+     - ``standby`` row, whole macro with the control as kit cells, clock held
+       low and high
+   * - 3
+     - A trial delay longer than the capture point leaves the SAFF holding the
+       previous decision.
+     - high
+     - PRE presets the latch to "late" at each launch.
+     - logic bench step with no delayed edge; conversions at every corner
+   * - 4
+     - A binary 3-bit trim steps by up to 12.4 % of R, so N27 misses 600 by
+       more than the code window allows.
+     - medium
+     - Tap-selected string, 8 taps in geometric steps of 9.3 %.
+     - trim search (chosen tap and equivalent code at 27 °C, every corner)
+   * - 5
+     - Slow, cold thresholds leave the mirror master drain and the OTA tail
+       under 50 mV of margin.
+     - medium
+     - Low master and tail overdrive, input pair in weak inversion, long pass
+       device, k = 1/4 as the fallback.
+     - margins printed by the ``wake`` bench at ss and ff
+   * - 6
+     - A diode-connected PMOS divider cannot meet both a typical current and a
+       floor at ss, 0 °C.
+     - medium
+     - V_REF settling within 1 µs at ss, 1.08 V, 0 °C and at most 10 µA at ff,
+       1.32 V, 100 °C.
+     - ``wake`` bench (V_REF settling time)
+   * - 7
+     - DONE stayed high through PD and a START during the wake wait was lost.
+     - medium
+     - PD clears DONE and READY and keeps CODE. A START before READY is held.
+     - logic bench: START at each clock of the wait, PD during a conversion
+   * - 8
+     - Sixteen transistor-level conversions per corner would take 60 minutes
+       of CI on 8 cores.
+     - medium
+     - Control in d_cosim, the trim search, supply and noise figures from
+       single launches, conversions per corner in parallel.
+     - CPU time of one conversion and CI wall time in the README
+   * - 9
+     - The calibration budget counts the quantization of the final reading
+       only. The codes taken at 20 and 80 °C are whole numbers too, and
+       extrapolating them to 0 °C adds up to 0.8 LSB, about ±1.0 °C in all with
+       the reading's own half LSB.
+     - medium
+     - The model must calibrate and read with whole codes, at the worst
+       quantization phase.
+     - not yet covered: the model and its ``cal_error`` row (pending)
+   * - 10
+     - The supply, noise and first-code rows are judged on the schematic bias
+       core, so a drawn core that misses them would pass.
+     - medium
+     - Once the core is drawn, the convert, supply and noise benches must use
+       its extracted netlist and label those figures as extracted.
+     - not yet covered: the drawn bias core (pending)
+   * - 11
+     - EN followed the PD synchronizer, up to two clocks after PD release, so a
+       wake bench timed from EN missed that part of the wait.
+     - medium
+     - EN is the plain inverse of PD, never clocked. The synchronizer releases
+       the sequencer only, and the ``wake`` bench times from the PD edge.
+     - logic bench (EN at the PD edge); ``wake_bias`` row
+   * - 12
+     - A START edge during PD was both held (START rule) and cleared (PD rule),
+       so a host could wait for DONE forever.
+     - medium
+     - PD clears a held START and edges are ignored while PD is high. Only
+       edges after PD falls are held, and an edge within one clock of the PD
+       release may go either way.
+     - logic bench: START during PD and still high at release; a held START
+       dropped by PD during a conversion
+
+2 Findings rejected
+===================
+
+Two claims of the first review did not hold. The mirror gate load is about
+6 pF, not 50 pF, and the master settles it well within 5 µs. Pull-down leakage
+is three decades below a cell current of about 4 µA.

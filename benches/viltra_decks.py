@@ -21,6 +21,11 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PERIOD_NS = 1000.0
+
+# Every run starts from zero volts with the supplies ramping, as at power-up: the
+# operating point of the whole macro did not converge within minutes.
+RAMP_NS = 500.0
+SETTLE_NS = 3000.0
 TARGET_CODE = 83
 TRIM_TAPS = 8
 FIRST_TRIM = 3
@@ -43,7 +48,8 @@ def header(temp, vdd=None):
     lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
-    return "\n".join(lines) + "\n\nVdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n"
+    ramp = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
+    return "\n".join(lines) + f"\n\nVdd vdd 0 {ramp}\nVbench vbench 0 {ramp}\n"
 
 
 def netlist():
@@ -123,9 +129,15 @@ def run(folder, text):
     return log
 
 
+def corner_vdd(vdd=None):
+    return float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+
+
 def launch_deck(temp, trim, selected, vdd=None):
     """One launch through the lines with a fixed tap: the trim search's short bench."""
-    launch_ns, stop_ns = 200.0, 200.0 + 1.6 * PERIOD_NS
+    launch_ns = SETTLE_NS
+    stop_ns = launch_ns + 1.6 * PERIOD_NS
+    half = corner_vdd(vdd) / 2
     lines = [f"* viltra launch, trim {trim}, tap {selected}", header(temp, vdd), netlist(),
              f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG,
              clock(launch_ns), level("EN", True), step("LAUNCH", launch_ns, True),
@@ -133,13 +145,15 @@ def launch_deck(temp, trim, selected, vdd=None):
                            f"{launch_ns + 300}n 0 {launch_ns + 300.2}n {{vdd}})"),
              trim_inputs(trim), "".join(level(f"SEL{bit}", (selected >> bit) & 1) for bit in range(8)),
              loads(["DEC"]), ".control\n",
-             "save " + " ".join(f"v(t{tap})" for tap in TAPS_FOR_TAU) + " v(xanalog.dly) v(clki)\n",
-             f"tran 5n {stop_ns}n\n"]
+             "save " + " ".join(f"v(xanalog.t{tap})" for tap in TAPS_FOR_TAU) + " v(xanalog.dly) v(clki)\n",
+             f"tran 5n {stop_ns}n uic\n"]
+    window = f"td={launch_ns - 10}n"
     for tap in TAPS_FOR_TAU:
-        lines.append(f"meas tran fall{tap} when v(t{tap})={{vdd/2}} fall=1\n")
-    lines += ["meas tran clk1 when v(clki)={vdd/2} rise=1\n", "meas tran clk2 when v(clki)={vdd/2} rise=2\n",
-              "meas tran check when v(xanalog.dly)={vdd/2} rise=1\n", ".endc\n.end\n"]
-    return "".join(lines).replace("v(t", "v(xanalog.t")
+        lines.append(f"meas tran fall{tap} when v(xanalog.t{tap})={half} fall=1 {window}\n")
+    lines += [f"meas tran clk1 when v(clki)={half} rise=1 {window}\n",
+              f"meas tran clk2 when v(clki)={half} rise=2 {window}\n",
+              f"meas tran check when v(xanalog.dly)={half} rise=1 {window}\n", ".endc\n.end\n"]
+    return "".join(lines)
 
 
 def equivalent(log):
@@ -152,22 +166,24 @@ def equivalent(log):
 
 
 def conversion_deck(temp, trim, vvp, first_after_wake):
-    """RST_N released at 0.3 us; START held early, so the conversion follows READY.
+    """RST_N released after the supply ramp; START held early, so the conversion follows READY.
 
-    A settled run starts with PD low; a wake run holds PD until just after a
-    rising CLK edge, the latest point for the wait.
+    A settled run holds PD low from the start, so the bias core starts with the
+    supply and settles long before READY. A wake run holds PD high until just
+    after a rising CLK edge, the latest point for the wait.
     """
-    wake_ns = 1050.0
+    wake_ns = SETTLE_NS + 50.0
     stop_ns = (wake_ns if first_after_wake else 0) + 29 * PERIOD_NS
+    half = corner_vdd() / 2
     lines = [f"* viltra conversion at {temp} C{' after wake' if first_after_wake else ''}", header(temp),
              netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG,
-             clock(1000.0), step("RST_N", 300.0, True),
+             clock(PERIOD_NS), step("RST_N", RAMP_NS + 300.0, True),
              step("PD", wake_ns, False) if first_after_wake else level("PD", False),
-             step("START", 1500.0, True), trim_inputs(trim), cosim_control(vvp),
+             step("START", wake_ns + 500.0, True), trim_inputs(trim), cosim_control(vvp),
              loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
              "save " + " ".join(f"v({node})" for node in CODE_BITS + ["DONE", "READY"]) + "\n",
-             f"tran 10n {stop_ns}n\n",
-             "meas tran done_at when v(DONE)={vdd/2} rise=1\n"]
+             f"tran 10n {stop_ns}n uic\n",
+             f"meas tran done_at when v(DONE)={half} rise=1\n"]
     lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
     lines += [".endc\n.end\n"]
     return "".join(lines)
@@ -186,15 +202,17 @@ def power_deck(trim):
     so the mean over the 16 stepping periods is the higher figure.
     """
     stop_ns = 29 * PERIOD_NS
+    half = corner_vdd() / 2
     code = " ".join(CODE_BITS)
     lines = ["* viltra active power, control as kit cells", header(27), netlist(),
              f'.include "{ROOT}/cells/viltra_top.spice"\n', f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
              f"XTOP vdd 0 CLK RST_N PD START TRIM0 TRIM1 TRIM2 {code} DONE READY viltra_top\n",
-             clock(1000.0), step("RST_N", 300.0, True), level("PD", False), step("START", 1500.0, True),
+             clock(PERIOD_NS), step("RST_N", RAMP_NS + 300.0, True), level("PD", False),
+             step("START", SETTLE_NS + 550.0, True),
              trim_inputs(trim), loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
-             "save v(DONE) v(xtop.launch) i(Vdd)\n", f"tran 10n {stop_ns}n\n",
-             "meas tran first_launch when v(xtop.launch)={vdd/2} rise=1\n",
-             "meas tran done_at when v(DONE)={vdd/2} rise=1\n",
+             "save v(DONE) v(xtop.launch) i(Vdd)\n", f"tran 10n {stop_ns}n uic\n",
+             f"meas tran first_launch when v(xtop.launch)={half} rise=1\n",
+             f"meas tran done_at when v(DONE)={half} rise=1\n",
              "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n", ".endc\n.end\n"]
     return "".join(lines)
 

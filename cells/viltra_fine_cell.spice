@@ -1,0 +1,26 @@
+* ==============================================================================
+* viltra_fine_cell.spice  Current-starved delay cell, falling edge delayed
+* ==============================================================================
+
+.subckt viltra_fine_cell VDD VDDL VSS VSSL VBP VBPC IN OUT
+
+* Source and cascode, units U and C of the bias mirror
+XMsource  source VBP  VDD    VDD  sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=2u    l=0.5u  ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+
+* The switch sits between source and cascode, not at the ramp node. Below the
+* cascode it would dump the cascode's channel charge into the ramp (a 0.3 V
+* start at 1.2 V), so only the small switch and junction charges remain here.
+XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMreset   ramp   IN   VSSL   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Load capacitor, in inversion over the whole ramp
+XMload    VDD    ramp VDD    VDD  sg13_lv_pmos w=0.2u  l=0.2u  ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+
+* Output inverter
+* The long NMOS sets the threshold near VDD/2 and follows the supply, and its
+* gate is most of the ramp capacitance.
+XMoutp    OUT    ramp VDDL   VDDL sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XMoutn    OUT    ramp VSS    VSS  sg13_lv_nmos w=0.9u  l=0.9u  ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+
+.ends viltra_fine_cell

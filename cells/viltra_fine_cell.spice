@@ -2,7 +2,7 @@
 * viltra_fine_cell.spice  Current-starved delay cell, falling edge delayed
 * ==============================================================================
 
-.subckt viltra_fine_cell VDD VDDL VSS VSSL VBP VBPC IN OUT
+.subckt viltra_fine_cell VDD VDDL VSS VSSL VBP VBPC IN OUT TAP
 
 * Source and cascode, units U and C of the bias mirror
 XMsource  source VBP  VDD    VDD  sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
@@ -22,5 +22,11 @@ XMload    VDD    ramp VDD    VDD  sg13_lv_pmos w=0.2u  l=0.2u  ng=1 ad=0.068p as
 * gate is most of the ramp capacitance.
 XMoutp    OUT    ramp VDDL   VDDL sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XMoutn    OUT    ramp VSS    VSS  sg13_lv_nmos w=0.9u  l=0.9u  ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+
+* Tap inverter
+* The MUX loads a tap by 1 to 38 fF, depending on the trial code, so the taps
+* have their own inverter and the chain's delay never sees the MUX.
+XMtapp    TAP    ramp VDDL   VDDL sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtapn    TAP    ramp VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 .ends viltra_fine_cell

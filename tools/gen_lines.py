@@ -8,6 +8,7 @@ from pathlib import Path
 FINE_COUNT   = 256
 COARSE_COUNT = 32
 TAP_WIRE     = "2f"
+CHAIN_WIRE   = "0.5f"
 COARSE_WIRE  = "1f"
 
 SUPPLIES = "VDD VDDL VSS VSSL VBP VBPC"
@@ -36,19 +37,22 @@ def fine_line():
     taps  = [f"T{k}" for k in range(FINE_COUNT)]
     lines = banner("viltra_fine_line.spice", "256 fine cells with a tap after each")
     lines += wrap(taps, f".subckt viltra_fine_line {SUPPLIES} IN")
-    lines += ["", "* Cells"]
+    lines += ["", "* Cells, chained through OUT, each tap from its own inverter"]
     previous = "IN"
     for k, tap in enumerate(taps):
-        lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<4} {tap:<4} viltra_fine_cell")
-        previous = tap
+        chain = f"chain{k}"
+        lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<8} {chain:<8} {tap:<4} viltra_fine_cell")
+        previous = chain
 
-    lines += ["", "* Tap wires"]
+    lines += ["", "* Tap and chain wires"]
     for k, tap in enumerate(taps):
         lines.append(f"Xwire{k:<3} {tap:<4} VSS cparasitic c={TAP_WIRE}")
+    for k in range(FINE_COUNT):
+        lines.append(f"Xlink{k:<3} chain{k:<3} VSS cparasitic c={CHAIN_WIRE}")
 
-    lines += ["", "* Dummy input after the last cell, so that T255 sees a cell's load",
-              f"XMdummyp VDD {taps[-1]} VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
-              f"XMdummyn VSS {taps[-1]} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
+    lines += ["", "* Dummy input after the last cell, so that it sees a cell's load",
+              f"XMdummyp VDD {previous} VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
+              f"XMdummyn VSS {previous} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u",
               "", ".ends viltra_fine_line", ""]
     return lines
 

@@ -20,7 +20,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import build_control, code_of, conversion_deck, power_deck, run, trim_search  # noqa: E402
+from viltra_decks import build_control, code_of, conversion_deck, run, trim_search  # noqa: E402
 
 
 def main():
@@ -35,33 +35,38 @@ def main():
     vvp = build_control(folder)
     started = time.time()
 
-    trim, eq_code, tau = trim_search(folder)
-    print(f"trim_tap = {trim}")
-    print(f"eq_code_27c = {eq_code:.3f}")
+    trim, measured, predicted, tau, m_prime = trim_search(folder)
+    print(f"eq_code_middle_tap = {measured:.3f}")
     print(f"tau_ns = {tau:.4f}")
+    print(f"trim_tap = {trim}")
+    print(f"eq_code_27c = {predicted:.3f}")
 
-    jobs = {"room": (27, False)} if args.one else {"cold": (0, False), "room": (27, False), "hot": (100, False),
-                                                    "first": (27, True)}
-    with ThreadPoolExecutor(len(jobs) + 1) as pool:
-        futures = {name: pool.submit(run, folder / f"convert_{name}", conversion_deck(temp, trim, vvp, wake))
-                   for name, (temp, wake) in jobs.items()}
-        if corner == "tt" and not args.one:
-            futures["power"] = pool.submit(run, folder / "power", power_deck(trim))
+    # the settled conversion at 27 C on the typical corner runs the kit-cell control and gives the power
+    kit_room = corner == "tt"
+    jobs = {"room": (27, False, kit_room)}
+    if not args.one:
+        jobs |= {"cold": (0, False, False), "hot": (100, False, False), "first": (27, True, False)}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(run, folder / f"convert_{name}", conversion_deck(temp, trim, vvp, wake, kit))
+                   for name, (temp, wake, kit) in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
 
     codes = {name: code_of(logs[name], vdd) for name in jobs}
     for name, code in codes.items():
         print(f"code_{name} = {code}")
+    if kit_room:
+        supply, = measure.need(measure.values(logs["room"]), "supply")
+        print(f"power_uw = {measure.power_uw(supply, vdd):.3f}")
     if args.one:
+        count = predicted + m_prime
+        print(f"# {codes['room']} reads {measure.temperature_from_code(codes['room'], count, m_prime):.1f} C on the "
+              "first-order curve X = N27 R(27 C)/R(T) - M' of this run's launch")
         return
 
     valid = measure.is_valid(codes["cold"], codes["room"], codes["hot"])
     print(f"valid = {int(valid)}")
     print(f"resolution_c_per_lsb = {measure.resolution(codes['cold'], codes['hot']):.4f}")
     print(f"first_code_error_lsb = {measure.first_code_error(codes['first'], codes['room'])}")
-    if "power" in logs:
-        supply, = measure.need(measure.values(logs["power"]), "supply")
-        print(f"power_uw = {measure.power_uw(supply, vdd):.3f}")
     print(f"# wall_s = {time.time() - started:.0f}")
 
 

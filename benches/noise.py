@@ -58,7 +58,7 @@ def spectrum(path):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, code_room, tau = trim_search(folder)
+    trim, _, _, tau, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
 
     points = {"cold": 0, "hot": 100}

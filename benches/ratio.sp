@@ -22,25 +22,14 @@ Vlaunch launch_src 0 pulse(0 {vdd} 20n 200p 200p 10u 20u)
 Rlaunch launch_src launch 1k
 Xdrive  line_in launch vdd 0 sg13g2_inv_1
 
-* ------------------------------------------------------------------------------
-* Bias stand-in
-* ------------------------------------------------------------------------------
-
-* Replace this section with
-* Xbias vdd 0 en trim0 trim1 trim2 vbp vbpc viltra_bias
-* once the bias exists. Until then VBP comes from a mirror master of two U and two C
-* units on an rhigh resistor, which gives about 8 uA at the typical corner.
-XMmaster0  master0 vbp  vdd     vdd sg13_lv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XMmaster1  master1 vbp  vdd     vdd sg13_lv_pmos w=2u   l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XMcascode0 vbp     vbpc master0 vdd sg13_lv_pmos w=2u   l=0.5u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XMcascode1 vbp     vbpc master1 vdd sg13_lv_pmos w=2u   l=0.5u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XRmaster   vbp     0    0           rhigh        w=1u   l=55u  b=0
-XMwide     vbpc    vbpc vdd     vdd sg13_lv_pmos w=0.3u l=1u   ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XRwide     vbpc    0    0           rhigh        w=0.5u l=40u  b=0
-
-* ------------------------------------------------------------------------------
-* Lines and loads
-* ------------------------------------------------------------------------------
+* bias core, trim on the middle tap
+XBIAS   vdd 0 en trim0 trim1 trim2 vbp vbpc viltra_bias
+XTEN    en    vdd 0 sg13g2_tiehi
+XTRIM0  trim0 vdd 0 sg13g2_tiehi
+XTRIM1  trim1 vdd 0 sg13g2_tiehi
+XTRIM2  trim2 vdd 0 sg13g2_tielo
+XWVBP   vbp   0 cparasitic c=1p
+XWVBPC  vbpc  0 cparasitic c=1p
 
 Xcoarse vdd vdd 0 0 vbp vbpc line_in coarse_out viltra_coarse_line
 Xfine   vdd vdd 0 0 vbp vbpc coarse_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16

@@ -20,7 +20,7 @@ SUPPLIES = (1.08, 1.20, 1.32)
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, _, _ = trim_search(folder)
+    trim, *_ = trim_search(folder)
     print(f"trim_tap = {trim}")
 
     points = {f"vdd{vdd:.2f}": (27, vdd) for vdd in SUPPLIES} | {"cold": (0, 1.2), "hot": (100, 1.2)}

@@ -165,27 +165,41 @@ def equivalent(log):
     return measure.equivalent_code(SELECTED_TAP, tau, (check - clk1) * 1e9, period), tau
 
 
-def conversion_deck(temp, trim, vvp, first_after_wake):
+def conversion_deck(temp, trim, vvp, first_after_wake=False, kit_control=False):
     """RST_N released after the supply ramp; START held early, so the conversion follows READY.
 
     A settled run holds PD low from the start, so the bias core starts with the
     supply and settles long before READY. A wake run holds PD high until just
-    after a rising CLK edge, the latest point for the wait.
+    after a rising CLK edge, the latest point for the wait. With kit_control the
+    control is the synthesized kit-cell netlist, and the run also gives the mean
+    supply current over the steps of the conversion. Back to back, a conversion
+    takes 18 periods, two of them with the line idle, so that mean is the higher
+    figure.
     """
     wake_ns = SETTLE_NS + 50.0
     stop_ns = (wake_ns if first_after_wake else 0) + 29 * PERIOD_NS
     half = corner_vdd() / 2
+    code = " ".join(CODE_BITS)
+    if kit_control:
+        macro = (f'.include "{ROOT}/cells/viltra_top.spice"\n'
+                 f"XTOP vdd 0 CLK RST_N PD START TRIM0 TRIM1 TRIM2 {code} DONE READY viltra_top\n")
+        launch = "v(xtop.launch)"
+    else:
+        macro = ANALOG + cosim_control(vvp)
+        launch = "v(LAUNCH)"
     lines = [f"* viltra conversion at {temp} C{' after wake' if first_after_wake else ''}", header(temp),
-             netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG,
+             netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', macro,
              clock(PERIOD_NS), step("RST_N", RAMP_NS + 300.0, True),
              step("PD", wake_ns, False) if first_after_wake else level("PD", False),
-             step("START", wake_ns + 500.0, True), trim_inputs(trim), cosim_control(vvp),
+             step("START", wake_ns + 500.0, True), trim_inputs(trim),
              loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
-             "save " + " ".join(f"v({node})" for node in CODE_BITS + ["DONE", "READY"]) + "\n",
+             "save " + " ".join(f"v({node})" for node in CODE_BITS + ["DONE", "READY"]) + f" {launch} i(Vdd)\n",
              f"tran 10n {stop_ns}n uic\n",
-             f"meas tran done_at when v(DONE)={half} rise=1\n"]
+             f"meas tran first_launch when {launch}={half} rise=1\n",
+             f"meas tran done_at when v(DONE)={half} rise=1\n",
+             "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n"]
     lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
-    lines += [".endc\n.end\n"]
+    lines += ["rusage all\n", ".endc\n.end\n"]
     return "".join(lines)
 
 
@@ -193,28 +207,6 @@ def code_of(log, vdd):
     found = measure.values(log)
     measure.need(found, "done_at")
     return measure.code_from_levels(measure.need(found, *[bit.lower() for bit in CODE_BITS]), vdd)
-
-
-def power_deck(trim):
-    """The kit-cell control converting; power is the mean over the steps of one conversion.
-
-    Back to back, a conversion takes 18 periods, two of them with the line idle,
-    so the mean over the 16 stepping periods is the higher figure.
-    """
-    stop_ns = 29 * PERIOD_NS
-    half = corner_vdd() / 2
-    code = " ".join(CODE_BITS)
-    lines = ["* viltra active power, control as kit cells", header(27), netlist(),
-             f'.include "{ROOT}/cells/viltra_top.spice"\n', f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
-             f"XTOP vdd 0 CLK RST_N PD START TRIM0 TRIM1 TRIM2 {code} DONE READY viltra_top\n",
-             clock(PERIOD_NS), step("RST_N", RAMP_NS + 300.0, True), level("PD", False),
-             step("START", SETTLE_NS + 550.0, True),
-             trim_inputs(trim), loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
-             "save v(DONE) v(xtop.launch) i(Vdd)\n", f"tran 10n {stop_ns}n uic\n",
-             f"meas tran first_launch when v(xtop.launch)={half} rise=1\n",
-             f"meas tran done_at when v(DONE)={half} rise=1\n",
-             "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n", ".endc\n.end\n"]
-    return "".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -228,21 +220,15 @@ def build_control(folder):
 
 
 def trim_search(folder):
-    """Launch at one tap, predict the tap nearest the target from the geometric steps, check it."""
-    measured = {}
+    """One launch at the middle tap; the tap nearest the target follows from the geometric steps.
+
+    X + M' scales with 1/R, and M' is measured at the middle tap, so each tap's
+    equivalent code is predicted from the one launch. The conversions that
+    follow show the codes that the chosen tap gives.
+    """
     log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP))
-    measured[FIRST_TRIM], tau = equivalent(log)
-    offset = SELECTED_TAP - measured[FIRST_TRIM] + PERIOD_NS / tau
-
-    # X + M' scales with 1/R; M' is measured at the first tap
-    for _ in range(3):
-        guesses = {tap: (measured[FIRST_TRIM] + offset) * GEOMETRIC_STEP ** (FIRST_TRIM - tap) - offset
-                   for tap in range(TRIM_TAPS)}
-        best = measure.nearest_tap(guesses, TARGET_CODE)
-        if best in measured:
-            break
-        measured[best], _ = equivalent(run(folder / f"launch_trim{best}", launch_deck(27, best, SELECTED_TAP)))
-    best = measure.nearest_tap(measured, TARGET_CODE)
-    return best, measured[best], tau
-
-
+    measured, tau = equivalent(log)
+    offset = PERIOD_NS / tau - measured
+    predicted = {tap: (measured + offset) * GEOMETRIC_STEP ** (FIRST_TRIM - tap) - offset for tap in range(TRIM_TAPS)}
+    best = measure.nearest_tap(predicted, TARGET_CODE)
+    return best, measured, predicted[best], tau, offset

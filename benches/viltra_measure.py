@@ -167,3 +167,32 @@ def noise_in_degrees(relative_rms, full_count, gain_lsb_per_c):
     if gain_lsb_per_c <= 0 or full_count <= 0:
         raise MeasureError("the count and the code gain must be positive")
     return relative_rms * full_count / gain_lsb_per_c
+
+
+# ------------------------------------------------------------------------------
+# Nominal curve
+# ------------------------------------------------------------------------------
+
+# rhigh, R(T) = R(27 C) * (1 + TC1 dT + TC2 dT^2), from the kit's model card
+RHIGH_TC1 = -2300e-6
+RHIGH_TC2 = 2.1e-6
+ROOM_C = 27.0
+
+
+def nominal_code(temp_c, count_room, m_prime):
+    """X(T) = N27 R(27 C) / R(T) - M', the first-order curve of the code."""
+    delta = temp_c - ROOM_C
+    return count_room / (1 + RHIGH_TC1 * delta + RHIGH_TC2 * delta ** 2) - m_prime
+
+
+def temperature_from_code(code, count_room, m_prime):
+    """Inverse of nominal_code, on the branch that holds from -50 to 200 C."""
+    if count_room <= 0:
+        raise MeasureError("the count at 27 C must be positive")
+    ratio = count_room / (code + m_prime)
+    if ratio <= 0:
+        raise MeasureError(f"code {code} lies below the curve's range")
+    # TC2 dT^2 + TC1 dT + (1 - ratio) = 0, the root nearer 27 C
+    a, b, c = RHIGH_TC2, RHIGH_TC1, 1 - ratio
+    root = (-b - math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return ROOM_C + root

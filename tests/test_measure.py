@@ -160,3 +160,25 @@ def test_noise_in_degrees_known_answer():
     assert measure.noise_in_degrees(3.7e-4, 600, 1.47) == pytest.approx(0.151, rel=1e-2)
     with pytest.raises(measure.MeasureError):
         measure.noise_in_degrees(3.7e-4, 600, 0.0)
+
+
+# nominal curve
+
+def test_nominal_curve_known_points():
+    # 1/R rises by about 26 % from 0 to 100 C; with N27 = 600 and M' = 517
+    assert measure.nominal_code(27, 600, 517) == pytest.approx(83.0)
+    assert measure.nominal_code(100, 600, 517) - measure.nominal_code(0, 600, 517) == pytest.approx(147.4, abs=0.5)
+
+
+def test_temperature_from_code_inverts_the_curve_both_ways():
+    for temp in (0.0, 27.0, 63.5, 100.0):
+        code = measure.nominal_code(temp, 600, 517)
+        assert measure.temperature_from_code(code, 600, 517) == pytest.approx(temp, abs=1e-6)
+    assert measure.temperature_from_code(120, 600, 517) > measure.temperature_from_code(60, 600, 517)
+
+
+def test_temperature_from_code_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.temperature_from_code(83, 0, 517)
+    with pytest.raises(measure.MeasureError):
+        measure.temperature_from_code(-600, 600, 517)

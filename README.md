@@ -19,7 +19,8 @@ The macro is shown below. Every block left of the control is transistors, and th
 
 ## 2 Results
 
-RESULTS_TABLE
+<!-- results begin -->
+<!-- results end -->
 
 ## 3 Set-up
 

@@ -17,3 +17,57 @@ Icarus reported unknown outputs at 1015 clock edges where every output bit print
 ### 2.1 Transient tolerance
 
 A 64-cell line with ideal bias took 11 s for 400 ns at `reltol=1e-4` and 3.7 s at the default `1e-3`, with the first cell's delay equal within 0.3 %. A whole conversion simulates eight traversals of about 300 cells, so the long transients keep the default tolerance and `method=gear`.
+
+## 3 Bias core
+
+### 3.1 OTA gain
+
+With a 0.13 µm input pair the OTA gain was 14 and the pair's drain left saturation, so TOP sat 17 mV (4 %) under V_REF. The pair is now 8u/0.5u with its bulk at VDD, and the NMOS load is 0.5u/4u in strong inversion, so its drain sits near the pass gate voltage and the systematic offset cancels. The error is about 0.4 % (`wake` bench, tt).
+
+### 3.2 Power-down leakage of the core
+
+The core drew 0.5 µA in PD at tt, 100 °C and about 1 µA at ff, 100 °C. The long pass NMOS has a threshold near zero when hot and leaked from the VBP pull-up through the selected tap, and the trim decoder's kit cells leaked a few hundred nA. The decoder now sits on a gated supply, so the string floats in PD, the divider switch is a stack of two, and the floating nodes are held by short NMOS. The core draws 41 nA at ff, 100 °C (`wake` bench).
+
+### 3.3 Start-up kick on VBP
+
+A start-up kick that pulled VBP held the pass drain at 0.08 V, so TOP could not rise and settling at ss, 0 °C took 3.9 µs. The leg now kicks GATE to VDD and VBPC to ground from SENSE. The cascode line also slewed down from VDD on a quarter-unit current and left a 0.8 µs tail, so its bias leg carries a whole unit. Settling at ss, 0 °C is 1.8 µs (`wake` bench).
+
+### 3.4 Start-up on PD release
+
+Without the start-up leg the PD-release case stays at zero current (ratio 2e-6 of the settled current), while the supply ramp starts by itself. The `startup` bench runs both cases, and the planted fault `startup_sense_vref` shows that the row catches a detector on the wrong node.
+
+### 3.5 Headroom at ss and k
+
+At ss, 1.08 V, 0 °C the mirror master drain keeps 33 mV and the cell unit source about 0 mV against their Vdsat, under the 50 mV rule, and the master cascode has −49 mV at ff, 100 °C. The plan's fallback of k = 1/4 was tried on paper and rejected: a divider of four diode-connected PMOS changes its current by a factor of about 490 between ss, 0 °C and ff, 100 °C, so with the 10 µA ceiling at ff it would draw about 20 nA at ss and could not settle V_REF in 1 µs. Three devices change by about 70. The margins stay open and are listed in the pending list under the crossings.
+
+## 4 Delay lines
+
+### 4.1 Switch position and charge sharing
+
+With the switch below the cascode, at the ramp node, the nodes above it sat at VDD with the cascode channel fully on while idle. At launch that charge flowed into the ramp, which started at about 0.3 V, and τ moved by −1.2 per volt of VDD. The switch now sits between the source and the cascode, which brings the start to within about 10 mV at tt.
+
+### 4.2 Cascode dead time and supply sensitivity
+
+With the switch between source and cascode, the switch node decays to about VBPC + |Vth| while idle and the cascode channel must form again at launch. The charge this takes, about 1.5 fC, is the same at every supply, so it adds about 0.35 ns of dead time that does not scale with VDD. A long NMOS (0.9u/0.9u) in the output inverter, whose trip point as a fraction of VDD rises with VDD, brought the fine cell's τ from −0.5 to about −0.2 per volt, against a budget of 0.073. This is still open. A smaller cascode unit would cut the charge by about ten, but it changes the bias master too.
+
+### 4.3 Coarse-to-fine ratio over the corners
+
+With a PMOS-only coarse load the ratio was 15.97 at tt and ss but 14.81 at ff (M' of 479). The fine cell's ramp capacitance is mostly the output NMOS gate, which inverts earlier when fast and hot, so the coarse load now carries an NMOS gate of the same length beside its PMOS. The spread fell from −9 % to about −4 % (`ratio` bench).
+
+### 4.4 MUX load on the taps
+
+The MUX loads a tap by 0.8 to 38 fF depending on the low bits of the trial code, because the selected leaf gate hangs the tree up to the first rebuffer on it. With the tap taken from the cell's output inverter, that load would have changed the chain's delay with every trial code. Each fine cell now drives its tap through a separate small inverter, and the chain runs through the output inverter alone.
+
+### 4.5 Operating point of the lines
+
+The ratio bench's operating point failed at ff and 100 °C with both gmin and source stepping, and the whole macro's operating point did not converge within minutes at any corner. The ratio bench keeps a `.nodeset` on VBP and VBPC, and the command benches start every run from a supply ramp instead of an operating point.
+
+## 5 MUX and comparator
+
+### 5.1 MUX delay
+
+Eight transmission gates in series with 15 to 30 fF of wire on the upper levels gave 2.07 ns at tt. Inverters were added after levels 4 and 6 (three inversions in all, so OUT = NOT T), and the gates of each segment were sized for the direction of the timed edge there. The delay is 1.38 ns at tt (`mux` bench).
+
+### 5.2 CK-to-Q measure
+
+The comparator bench counted edges (rise=2), so at ss it caught the second preset edge and reported 350 ns, because the starting state from the operating point differs between corners. The measures now use delay windows.

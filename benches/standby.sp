@@ -50,18 +50,20 @@ XLR lr READY vbench 0 sg13g2_inv_1
 save i(Vdd)
 tran 10n 4u
 meas tran idd_low avg i(Vdd) from=3u to=4u
+let low_ua = abs(idd_low) * 1e6
+set low_ua = "$&low_ua"
 alterparam clkhigh=1
 reset
 save i(Vdd)
 tran 10n 4u
 meas tran idd_high avg i(Vdd) from=3u to=4u
-let low_ua = abs(idd_low) * 1e6
 let high_ua = abs(idd_high) * 1e6
 let idd_ua = high_ua
-if low_ua > high_ua
-  let idd_ua = low_ua
+if $low_ua > high_ua
+  let idd_ua = $low_ua
 end
-print low_ua high_ua
+echo "clock_low_ua = $low_ua"
+print high_ua
 print idd_ua
 .endc
 

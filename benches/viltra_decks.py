@@ -25,6 +25,9 @@ PERIOD_NS = 1000.0
 # Every run starts from zero volts with the supplies ramping, as at power-up: the
 # operating point of the whole macro did not converge within minutes.
 RAMP_NS = 500.0
+
+# A run that goes on past this is stopped and fails, so that CI's time stays bounded.
+RUN_LIMIT_S = 17 * 60
 SETTLE_NS = 3000.0
 TARGET_CODE = 83
 TRIM_TAPS = 8
@@ -117,7 +120,11 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     started = time.time()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{folder.name}: ngspice ran past {RUN_LIMIT_S} s and was stopped") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     bad = [line for line in log.splitlines()

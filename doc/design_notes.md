@@ -18,6 +18,10 @@ Icarus reported unknown outputs at 1015 clock edges where every output bit print
 
 A 64-cell line with ideal bias took 11 s for 400 ns at `reltol=1e-4` and 3.7 s at the default `1e-3`, with the first cell's delay equal within 0.3 %. A whole conversion simulates eight traversals of about 300 cells, so the long transients keep the default tolerance and `method=gear`.
 
+### 2.2 Whole-macro transient
+
+The operating point of the whole analog half (bias, lines, MUX, comparator, PD switch and interface cells, about 3,800 MOSFETs) did not converge within ten minutes at tt, with or without a `.nodeset` on VBP and VBPC, so the command benches start every run from a supply ramp with `uic`. From the ramp, the launch of the trim search stops with "timestep too small" between 3.79 and 3.85 µs, about 0.8 µs into the launch while the last coarse cells ramp, with the error reported on a kit buffer's internal node or CLKI. The stop stayed with the MUX and comparator removed, with the PD switch removed, with decoupling on the switched rails, with the clock held, with `rshunt` of 1 TΩ or 1 GΩ, with `gmin=1e-10`, `itl4=100`, `trtol=3` or `reltol=2e-3`. The trapezoidal method and `reltol=2e-3` stop already during the ramp. Only `abstol=1e-11 vntol=1e-5 chgtol=1e-15` carried the launch through, in 22 CPU-minutes, and gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C. `reltol=1e-4` had not finished after 25 minutes. The quiet settling before the launch alone takes 7,143 iterations at about 46 ms each. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list.
+
 ## 3 Bias core
 
 ### 3.1 OTA gain

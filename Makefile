@@ -55,6 +55,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	signoff run signoff/viltra.toml
 
 test: all pytest signoff

@@ -19,10 +19,16 @@ The macro is shown below. Every block left of the control is transistors, and th
 
 ## 2 Results
 
+Every figure below comes from the schematic, with junction areas and estimated wire loads, as judged by `signoff run signoff/viltra.toml`. The blocks and their own benches work at tt, ss and ff. The whole-circuit transient does not run yet: from a supply ramp it stops with "timestep too small" about 0.8 µs into the first launch, and the operating point of the whole macro does not converge (design notes, section 2.2). No conversion has run, so the rows that rest on conversions and launches are not measured and stand in `signoff/pending` with their reasons. The one launch that completed, with loosened tolerances outside CI, gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C on the typical corner.
+
 <!-- results begin -->
 <!-- results end -->
 
-## 3 Set-up
+## 3 Run time
+
+The CPU time of one conversion is not known, because no conversion has completed. One launch of the trim search took 22 CPU-minutes at tt with `abstol=1e-11 vntol=1e-5 chgtol=1e-15` (run by hand, outside CI), and the quiet settling before it takes about 46 ms per Newton iteration for about 3,800 MOSFETs. A conversion simulates eight such traversals, so at this cost it would take hours, and the plan of benches (architecture, section 5.9) cannot hold a whole conversion per corner in CI until the cost falls several times. The launches of the convert, supply and noise benches are stopped after 17 minutes each so that CI's time stays bounded. CI_TIME_LINE
+
+## 4 Set-up
 
 The project needs the tools below on the machine. `.ci/run` installs the Python packages and checks that the rest are present.
 
@@ -44,7 +50,7 @@ The common commands are listed below.
 | `make test` | everything that CI runs: build, Python tests, `signoff run` on each configuration in `signoff/` |
 | `signoff sim signoff/viltra.toml BENCH --corner tt` | one bench at one corner while designing |
 
-## 4 Layout of the project
+## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|

@@ -19,7 +19,7 @@ The macro is shown below. Every block left of the control is transistors, and th
 
 ## 2 Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, as judged by `signoff run signoff/viltra.toml`. The blocks and their own benches work at tt, ss and ff. The whole-circuit transient does not run yet: from a supply ramp it stops with "timestep too small" about 0.8 µs into the first launch, and the operating point of the whole macro does not converge (design notes, section 2.2). No conversion has run, so the rows that rest on conversions and launches are not measured and stand in `signoff/pending` with their reasons. The one launch that completed, with loosened tolerances outside CI, gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C on the typical corner.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, as judged by `signoff run signoff/viltra.toml`. The blocks and their own benches work at tt, ss and ff. The whole-circuit transient does not run yet: from a supply ramp it stops with "timestep too small" about 0.8 µs into the first launch, and the operating point of the whole macro does not converge (design notes, section 2.2). No conversion has run, so the rows that rest on conversions and launches are not measured and stand in `signoff/pending` with their reasons. One launch of the trim search's deck completed at tt, run by hand outside CI with `abstol=1e-11 vntol=1e-5 chgtol=1e-15` (schematic): it gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C on the middle trim tap. The `ratio` bench (schematic, tt, real bias) gives τ = 1.648 ns, a coarse-to-fine ratio of 16.38, M' = 529 and N27 = 607.
 
 <!-- results begin -->
 <!-- results end -->
@@ -47,6 +47,7 @@ The common commands are listed below.
 |---|---|
 | `make convert` | one conversion at 27 °C, typical corner, with its code |
 | `make logic` | the control's testbench on the RTL and on the synthesized gates |
+| `make blocks` | the block benches that no row names (resistors, ratio, mux, saff) at every corner; `signoff run` runs only the benches of its rows |
 | `make test` | everything that CI runs: build, Python tests, `signoff run` on each configuration in `signoff/` |
 | `signoff sim signoff/viltra.toml BENCH --corner tt` | one bench at one corner while designing |
 

@@ -20,7 +20,11 @@ A 64-cell line with ideal bias took 11 s for 400 ns at `reltol=1e-4` and 3.7 s a
 
 ### 2.2 Whole-macro transient
 
-The operating point of the whole analog half (bias, lines, MUX, comparator, PD switch and interface cells, about 3,800 MOSFETs) did not converge within ten minutes at tt, with or without a `.nodeset` on VBP and VBPC, so the command benches start every run from a supply ramp with `uic`. From the ramp, the launch of the trim search stops with "timestep too small" between 3.79 and 3.85 µs, about 0.8 µs into the launch while the last coarse cells ramp, with the error reported on a kit buffer's internal node or CLKI. The stop stayed with the MUX and comparator removed, with the PD switch removed, with decoupling on the switched rails, with the clock held, with `rshunt` of 1 TΩ or 1 GΩ, with `gmin=1e-10`, `itl4=100`, `trtol=3` or `reltol=2e-3`. The trapezoidal method and `reltol=2e-3` stop already during the ramp. Only `abstol=1e-11 vntol=1e-5 chgtol=1e-15` carried the launch through, in 22 CPU-minutes, and gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C. `reltol=1e-4` had not finished after 25 minutes. The quiet settling before the launch alone takes 7,143 iterations at about 46 ms each. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list.
+The operating point of the whole analog half (bias, lines, MUX, comparator, PD switch and interface cells, about 3,800 MOSFETs) did not converge within ten minutes at tt, with or without a `.nodeset` on VBP and VBPC, so the command benches start every run from a supply ramp with `uic`. From the ramp, the launch of the trim search stops with "timestep too small" between 3.79 and 3.87 µs, with the error reported on a kit buffer's internal node or on CLKI, both resting at a rail. A dump of every node up to the stop shows the time step at its 5 ns limit until then, and the stop where the coarse line's output starts to fall into the first fine cell.
+
+The stop stayed with the MUX and comparator removed, with the PD switch removed, with decoupling on the switched rails, with the clock held, with `rshunt` of 1 TΩ or 1 GΩ, with `gmin=1e-10`, `itl4=100`, `trtol=3`, `abstol=1e-13`, `chgtol=1e-15` alone, `reltol=2e-3`, and with the largest time step at 1 ns. The trapezoidal method and `reltol=2e-3` stop already during the ramp. Only `abstol=1e-11 vntol=1e-5 chgtol=1e-15` together carried the launch through, in 22 CPU-minutes, and gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C. `reltol=1e-4` had not finished after 25 minutes. The quiet settling before the launch alone takes 7,143 iterations at about 46 ms each.
+
+The `ratio` bench, which holds the bias and both lines from an operating point with the `.nodeset`, passes the same edge from the coarse line into the fine line without trouble. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list. Each launch is stopped after 17 minutes so that CI's time stays bounded.
 
 ## 3 Bias core
 

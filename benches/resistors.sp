@@ -6,11 +6,11 @@ Viltra resistor choice: rhigh, rppd and rsil over temperature
 .param vdd = 1.2
 
 * ------------------------------------------------------------------------------
-* Resistors, about 50 kOhm, 10 kOhm and 1 kOhm, each forced to 0.4 V
+* Resistors, about 50 kOhm, 10 kOhm and 1 kOhm, each forced to V_REF = VDD/3
 * ------------------------------------------------------------------------------
-Vhigh  nhigh 0 0.4
-Vppd   nppd  0 0.4
-Vsil   nsil  0 0.4
+Vhigh  nhigh 0 {vdd/3}
+Vppd   nppd  0 {vdd/3}
+Vsil   nsil  0 {vdd/3}
 Xhigh  nhigh 0 0 rhigh w=1u l=36u  b=0
 Xppd   nppd  0 0 rppd  w=1u l=38u  b=0
 Xsil   nsil  0 0 rsil  w=1u l=140u b=0

@@ -18,7 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (PERIOD_NS, SELECTED_TAP, equivalent, header, launch_deck, run,  # noqa: E402
+from viltra_decks import (KIT_CELLS, PERIOD_NS, SELECTED_TAP, equivalent, header, launch_deck, run,  # noqa: E402
                           trim_inputs, trim_search)
 
 TRAVERSAL_S = 1e-6
@@ -28,10 +28,10 @@ TAPS = " ".join(f"T{tap}" for tap in range(256))
 
 def noise_deck(trim):
     return "".join([
-        "* viltra noise of the cell current\n", header(27),
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n',
-        ".options sparse\n",
-        "VEN en 0 {vdd}\nVIN linein 0 {vdd}\n", trim_inputs(trim),
+        "* viltra noise of the cell current\n", header(27, ramp=False),
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n', f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
+        ".options sparse\n", ".nodeset v(vbp)={vdd-0.56} v(vbpc)={vdd-0.8}\n",
+        "XTEN en vbench 0 sg13g2_tiehi\nXTIN linein vbench 0 sg13g2_tiehi\n", trim_inputs(trim),
         "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
         "XCOARSE vdd vdd 0 0 vbp vbpc linein co viltra_coarse_line\n",
         f"XFINE vdd vdd 0 0 vbp vbpc co {TAPS} viltra_fine_line\n",

@@ -25,10 +25,11 @@ PERIOD_NS = 1000.0
 # Every run starts from zero volts with the supplies ramping, as at power-up: the
 # operating point of the whole macro did not converge within minutes.
 RAMP_NS = 500.0
+SETTLE_NS = 3000.0
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
 RUN_LIMIT_S = 17 * 60
-SETTLE_NS = 3000.0
+
 TARGET_CODE = 83
 TRIM_TAPS = 8
 FIRST_TRIM = 3
@@ -44,15 +45,18 @@ CODE_BITS = [f"CODE{bit}" for bit in range(7, -1, -1)]
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def header(temp, vdd=None):
-    """The tool's header with this run's own temperature, and supply where given."""
+def header(temp, vdd=None, ramp=True):
+    """The tool's header with this run's own temperature, and supply where given.
+
+    Transients ramp the supplies from zero; an operating point needs them steady.
+    """
     lines = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
              if not line.lower().startswith(".temp")]
     lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
-    ramp = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
-    return "\n".join(lines) + f"\n\nVdd vdd 0 {ramp}\nVbench vbench 0 {ramp}\n"
+    source = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
+    return "\n".join(lines) + f"\n\nVdd vdd 0 {source}\nVbench vbench 0 {source}\n"
 
 
 def netlist():

@@ -24,7 +24,7 @@ The operating point of the whole analog half (bias, lines, MUX, comparator, PD s
 
 The stop stayed with the MUX and comparator removed, with the PD switch removed, with decoupling on the switched rails, with the clock held, with `rshunt` of 1 TΩ or 1 GΩ, with `gmin=1e-10`, `itl4=100`, `trtol=3`, `abstol=1e-13`, `chgtol=1e-15` alone, `reltol=2e-3`, and with the largest time step at 1 ns. The trapezoidal method and `reltol=2e-3` stop already during the ramp. Only `abstol=1e-11 vntol=1e-5 chgtol=1e-15` together carried the launch through, in 22 CPU-minutes, and gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C. `reltol=1e-4` had not finished after 25 minutes. The quiet settling before the launch alone takes 7,143 iterations at about 46 ms each.
 
-The `ratio` bench, which holds the bias and both lines from an operating point with the `.nodeset`, passes the same edge from the coarse line into the fine line without trouble. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list. Each launch is stopped after 17 minutes so that CI's time stays bounded.
+The `ratio` bench, which holds the bias and both lines from an operating point with the `.nodeset`, passes the same edge from the coarse line into the fine line without trouble. With the MUX, set to code 83 by tie cells, and the comparator added to that bench, its operating point fails (gmin and source stepping, then the transient operating point), so the unselected tree nodes of the MUX, which see only off gates, are the first suspect for the operating point. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list. Each launch is stopped after 17 minutes so that CI's time stays bounded.
 
 ## 3 Bias core
 

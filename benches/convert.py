@@ -6,8 +6,9 @@
 
 The analog blocks are transistors from $SIGNOFF_NETLIST. In the conversions the
 control runs as its SystemVerilog in Icarus through d_cosim, behind bridges of
-set delay and edge and kit interface cells; in the power run it is the
-synthesized kit-cell netlist.
+set delay and edge and kit interface cells. In the settled conversion at 27 C
+on the typical corner it is the synthesized kit-cell netlist, and that run
+gives the active power.
 """
 
 import argparse

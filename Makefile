@@ -23,13 +23,16 @@ $(BUILD)/ctrl/viltra_ctrl.spice: rtl/viltra_ctrl.sv tools/synth_ctrl.ys tools/ct
 	yosys -q -s tools/synth_ctrl.ys -l $(BUILD)/ctrl/synth.log > /dev/null
 	$(PYTHON) tools/ctrl_spice.py $(BUILD)/ctrl/viltra_ctrl.json $@
 
-ctrl: $(BUILD)/ctrl/viltra_ctrl.spice
+$(BUILD)/ctrl/switched_flops.svh: $(BUILD)/ctrl/viltra_ctrl.spice tools/switched_flops.py
+	$(PYTHON) tools/switched_flops.py $(BUILD)/ctrl/viltra_ctrl.json $@
+
+ctrl: $(BUILD)/ctrl/viltra_ctrl.spice $(BUILD)/ctrl/switched_flops.svh
 
 # RTL and the synthesized gates run the same testbench
 logic: ctrl
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $(BUILD)/logic/rtl.vvp rtl/viltra_ctrl.sv rtl/tb/viltra_ctrl_tb.sv
-	iverilog -g2012 -gno-specify -o $(BUILD)/logic/gates.vvp $(BUILD)/ctrl/viltra_ctrl.v \
+	iverilog -g2012 -gno-specify -DGATES -I $(BUILD)/ctrl -o $(BUILD)/logic/gates.vvp $(BUILD)/ctrl/viltra_ctrl.v \
 	    $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v rtl/tb/viltra_ctrl_tb.sv 2> $(BUILD)/logic/gates.warnings
 	vvp -n $(BUILD)/logic/rtl.vvp > $(BUILD)/logic/rtl.log
 	vvp -n $(BUILD)/logic/gates.vvp > $(BUILD)/logic/gates.log

@@ -19,45 +19,110 @@ module viltra_ctrl (
     output logic       READY
 );
 
-    localparam int WAKE_LAST = 5;
-
     // ---------------------------------------------------------------------------
-    // Power-down and reset
+    // Always-on supply
     // ---------------------------------------------------------------------------
 
     // EN is the plain inverse of PD, never clocked, so that the bias core wakes at
     // the PD edge itself and the wake time counts from there.
     assign EN = ~PD;
 
-    logic reset_meta, reset_sync;
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) {reset_sync, reset_meta} <= 2'b00;
-        else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
+    logic run_n, start_sync;
+    viltra_ctrl_sync sync (.CLK, .RST_N, .EN, .START, .RUN_N(run_n), .START_SYNC(start_sync));
 
-    logic hold_n;
-    assign hold_n = RST_N & ~PD;
+    // ---------------------------------------------------------------------------
+    // Switched supply
+    // ---------------------------------------------------------------------------
 
-    logic pd_meta, pd_sync;
+    logic       core_launch, core_pre, core_done, core_ready;
+    logic [7:0] core_sel, core_code;
+
+    viltra_ctrl_core core (
+        .CLK, .RUN_N(run_n), .START_SYNC(start_sync), .DEC,
+        .LAUNCH(core_launch), .PRE(core_pre), .SEL(core_sel), .CODE(core_code),
+        .DONE(core_done), .READY(core_ready)
+    );
+
+    // ---------------------------------------------------------------------------
+    // Isolation
+    // ---------------------------------------------------------------------------
+
+    // The core's outputs are held low until RUN_N rises, two clock edges after the
+    // header has turned on, so nothing of the core's power-up state leaves it.
+    assign LAUNCH = core_launch & run_n;
+    assign PRE    = core_pre & run_n;
+    assign SEL    = core_sel & {8{run_n}};
+    assign CODE   = core_code & {8{run_n}};
+    assign DONE   = core_done & run_n;
+    assign READY  = core_ready & run_n;
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Synchronizers on the always-on supply
+// -----------------------------------------------------------------------------
+
+module viltra_ctrl_sync (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic EN,
+    input  logic START,
+    output logic RUN_N,
+    output logic START_SYNC
+);
+
+    // run release: asserted at once by RST_N or PD, released at the second edge
+    logic hold_n, run_meta;
+
+    // always_comb rather than assign, so that Icarus passes the first value of
+    // hold_n at time zero on to the flip-flops' reset event
+    always_comb hold_n = RST_N & EN;
+
     always_ff @(posedge CLK or negedge hold_n)
-        if (!hold_n) {pd_sync, pd_meta} <= 2'b11;
-        else         {pd_sync, pd_meta} <= {pd_meta, 1'b0};
+        if (!hold_n) {RUN_N, run_meta} <= 2'b00;
+        else         {RUN_N, run_meta} <= {run_meta, 1'b1};
 
-    logic run_n;
-    assign run_n = reset_sync & ~pd_sync;
+    // The START synchronizer keeps sampling through PD, so a level that rose
+    // during PD is no edge once PD falls, and an edge just after the release is
+    // kept while the core is still held.
+    logic start_meta;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) {START_SYNC, start_meta} <= 2'b00;
+        else        {START_SYNC, start_meta} <= {start_meta, START};
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Sequencer on the switched supply
+// -----------------------------------------------------------------------------
+
+module viltra_ctrl_core (
+    input  logic       CLK,
+    input  logic       RUN_N,
+    input  logic       START_SYNC,
+    input  logic       DEC,
+    output logic       LAUNCH,
+    output logic       PRE,
+    output logic [7:0] SEL,
+    output logic [7:0] CODE,
+    output logic       DONE,
+    output logic       READY
+);
+
+    localparam int WAKE_LAST = 5;
 
     // ---------------------------------------------------------------------------
     // START edge
     // ---------------------------------------------------------------------------
 
-    // The START synchronizer keeps sampling through PD, so a level that rose
-    // during PD is no edge once PD falls.
-    logic start_meta, start_sync, start_last;
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) {start_last, start_sync, start_meta} <= 3'b000;
-        else        {start_last, start_sync, start_meta} <= {start_sync, start_meta, START};
+    // start_last has no reset: the edge on which RUN_N rises reloads it, when the
+    // switched supply is surely up, and the sequencer reads it only from the next.
+    logic start_last;
+    always_ff @(posedge CLK)
+        start_last <= START_SYNC;
 
     logic start_edge;
-    assign start_edge = start_sync & ~start_last;
+    assign start_edge = START_SYNC & ~start_last;
 
     // ---------------------------------------------------------------------------
     // Sequencer
@@ -73,8 +138,8 @@ module viltra_ctrl (
     assign SEL       = result | (busy ? trial_bit : 8'h00);
     assign READY     = awake & ~busy;
 
-    always_ff @(posedge CLK or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge CLK or negedge RUN_N)
+        if (!RUN_N) begin
             awake   <= 1'b0;
             busy    <= 1'b0;
             pending <= 1'b0;
@@ -122,9 +187,9 @@ module viltra_ctrl (
     // Result register
     // ---------------------------------------------------------------------------
 
-    // CODE is cleared by RST_N alone and survives PD.
-    always_ff @(posedge CLK or negedge reset_sync)
-        if (!reset_sync)
+    // CODE is lost with the switched supply, so PD clears it as RST_N does.
+    always_ff @(posedge CLK or negedge RUN_N)
+        if (!RUN_N)
             CODE <= 8'h00;
         else if (busy && second && count == 3'd0)
             CODE <= decision ? result : (result | trial_bit);
@@ -140,8 +205,8 @@ module viltra_ctrl (
     logic step_start;
     assign step_start = awake & (busy ? second : (pending | start_edge));
 
-    always_ff @(posedge CLK or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge CLK or negedge RUN_N)
+        if (!RUN_N) begin
             launch_rise <= 1'b0;
             pre_rise    <= 1'b0;
         end else begin
@@ -149,8 +214,8 @@ module viltra_ctrl (
             pre_rise    <= pre_rise ^ (step_start & ~(busy & count == 3'd0));
         end
 
-    always_ff @(negedge CLK or negedge run_n)
-        if (!run_n) begin
+    always_ff @(negedge CLK or negedge RUN_N)
+        if (!RUN_N) begin
             launch_fall <= 1'b0;
             pre_fall    <= 1'b0;
             decision    <= 1'b1;

@@ -60,6 +60,60 @@ module viltra_ctrl_tb;
     end
 
     // ---------------------------------------------------------------------------
+    // Switched supply
+    // ---------------------------------------------------------------------------
+
+    // The core's flip-flops hold nothing while the header is off, and come back
+    // unknown unless their reset holds them as the supply returns.
+`ifdef GATES
+`include "switched_flops.svh"
+`else
+    task automatic power_off();
+        force dut.core.start_last  = 1'bx;
+        force dut.core.awake       = 1'bx;
+        force dut.core.busy        = 1'bx;
+        force dut.core.pending     = 1'bx;
+        force dut.core.second      = 1'bx;
+        force dut.core.count       = 'x;
+        force dut.core.result      = 'x;
+        force dut.core.DONE        = 1'bx;
+        force dut.core.CODE        = 'x;
+        force dut.core.launch_rise = 1'bx;
+        force dut.core.launch_fall = 1'bx;
+        force dut.core.pre_rise    = 1'bx;
+        force dut.core.pre_fall    = 1'bx;
+        force dut.core.decision    = 1'bx;
+    endtask
+
+    // a released variable keeps x until its flop's next assignment
+    task automatic power_on();
+        release dut.core.start_last;
+        release dut.core.awake;
+        release dut.core.busy;
+        release dut.core.pending;
+        release dut.core.second;
+        release dut.core.count;
+        release dut.core.result;
+        release dut.core.DONE;
+        release dut.core.CODE;
+        release dut.core.launch_rise;
+        release dut.core.launch_fall;
+        release dut.core.pre_rise;
+        release dut.core.pre_fall;
+        release dut.core.decision;
+    endtask
+`endif
+
+    int power_cycles = 0;
+
+    always @(posedge PD) power_off();
+
+    always @(negedge PD) begin
+        power_cycles++;
+        power_on();
+    end
+
+    // ---------------------------------------------------------------------------
     // Checks
     // ---------------------------------------------------------------------------
 
@@ -220,11 +274,12 @@ module viltra_ctrl_tb;
                   $sformatf("START at wait clock %0d: DONE %0b CODE %0d", wait_clock, seen, CODE));
         end
 
-        // DONE cleared by PD, CODE kept
-        check(DONE, "DONE high before PD");
+        // PD clears DONE, READY and CODE
+        check(DONE && CODE == expected_code(), "DONE and CODE before PD");
         PD = 1'b1;
         #(period * 0.3);
-        check(!DONE && !READY && CODE == expected_code(), "PD clears DONE and READY, keeps CODE");
+        check(!DONE && !READY && CODE == 8'h00, "PD clears DONE, READY and CODE");
+        check((^dut.core_code) === 1'bx, "core state unknown while the header is off");
 
         // START while PD is high is ignored, also when START is still high at release
         // (an edge within a clock of the PD release may go either way, so none is placed there)
@@ -272,6 +327,7 @@ module viltra_ctrl_tb;
         check(early_reads == 0, $sformatf("%0d decisions read while CLK was still high", early_reads));
 
         $display("checks = %0d", checks);
+        $display("power_cycles = %0d", power_cycles);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

@@ -63,6 +63,18 @@ The block benches that no row names give the figures below, from `make blocks` (
 | Comparator CK-to-Q, worst edge (ps) | 311 | 519 | 212 |
 | Comparator decisions, preset and near-edge cases right | yes | yes | yes |
 
+In PD the control's sequencer sits on its own supply behind a PMOS header, and its outputs are held low by isolation gates on the always-on supply. The macro then draws 0.696 µA at ff, 1.32 V, 100 °C with the clock held low and 0.675 µA with it held high (`signoff sim signoff/viltra.toml standby --corner ff`, schematic), against 2.34 µA before. Behind the header the control still raises READY at the eighth rising CLK edge after PD falls, in a transient of the control as kit cells through the PD release and a conversion (run by hand at tt, ss and ff, schematic). CODE is cleared in PD: keeping it needs eight always-on flip-flops with their hold multiplexers and a separate RST_N synchronizer, which drew 0.54 µA and brought the macro to 1.16 µA in a copy of the same deck (run by hand, schematic), over the 0.7 µA up to which CODE would have been kept. The split below comes from a copy of the standby deck with a zero-volt source in the supply of each part (run by hand, ff, 1.32 V, 100 °C, schematic).
+
+| Part | Clock low (µA) | Clock high (µA) |
+|---|---|---|
+| Control core through its header (header off, VDDC at 3 mV) | 0.012 | 0.012 |
+| Control synchronizers (four flip-flops and a gate) and PD inverter, always on | 0.172 | 0.143 |
+| Control isolation gates, 20 × and2, always on | 0.169 | 0.169 |
+| Interface cells | 0.129 | 0.137 |
+| Lines, MUX, SAFF and their PD switch (the remainder) | 0.173 | 0.173 |
+| Bias core and divider | 0.041 | 0.041 |
+| Total | 0.696 | 0.675 |
+
 Each row that is not measured or missed stands in `signoff/pending` with its reason and best figure, and so does each part of the specification that is not built yet.
 
 ## 3 Run time

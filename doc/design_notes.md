@@ -12,6 +12,18 @@ The gate-level run of the logic testbench started a conversion from a START edge
 
 Icarus reported unknown outputs at 1015 clock edges where every output bit printed as 0 or 1. `$isunknown` on the concatenation of the outputs misreported in this Icarus build. The reset test now counts an edge as unknown when the reduction XOR of the outputs is x, which is exact for any x or z bit.
 
+### 1.3 Power-down current of the control
+
+The first cut drew 2.34 µA in PD at ff, 1.32 V, 100 °C with the clock held low, of which the control took 2.00 µA. Its 36 kit flip-flops leak about 32 nA each there (43 nA storing a one), about 14 times the Liberty figure that the plan had used. The sequencer, the result register and the last START flop now sit on a control supply VDDC behind a 16u/0.3u PMOS header that PD turns off, and the 20 outputs of the core are held low by and2 gates on the always-on supply until the run release rises. In PD VDDC falls to about 3 mV and the header passes 12 nA. The run release and the first two START flops stay on the always-on supply. The release must hold the core in reset until VDDC is up, and it comes at the second rising clock edge after PD falls, at least one period later. A START edge in those two clocks must still count as an edge, and the core cannot sample it before it leaves reset.
+
+The logic testbench forces the core's flip-flops unknown while PD is high and again as PD falls, where only a held reset clears them, and neither the RTL nor the gates then show an unknown output. The macro draws 0.696 µA (`standby` bench, ff, schematic), and the control 0.353 µA of it. A transient of the control as kit cells behind the header, from the PD release through a conversion (run by hand at tt, ss and ff, schematic), has VDDC up within 2.5 ns of the release and READY at the eighth rising CLK edge. A clock edge dips VDDC by 0.14 to 0.28 V for about 2 ns. With a 4 µm header the dip was 0.31 V at tt, and it added 60 ps of step-to-step spread to the delay from CLK to LAUNCH, against 20 ps at 16 µm.
+
+CODE is cleared in PD. Kept, it needs eight always-on flip-flops, their hold multiplexers and a separate RST_N synchronizer, 0.54 µA in all, which brought the macro to 1.16 µA in a copy of the standby deck (schematic).
+
+### 1.4 Run release at time zero
+
+With `assign hold_n = RST_N & EN`, the RTL run of the logic testbench left the run release unknown from time zero to the first clock edge, because PD was already high when RST_N fell and the flip-flops missed the release's first value at time zero. The gate-level run was right, since the kit's models reset on the level. hold_n is now written with always_comb, which runs once at time zero after the always procedures have started.
+
 ## 2 Simulation
 
 ### 2.1 Transient tolerance
@@ -25,6 +37,10 @@ The operating point of the whole analog half (bias, lines, MUX, comparator, PD s
 The stop stayed with the MUX and comparator removed, with the PD switch removed, with decoupling on the switched rails, with the clock held, with `rshunt` of 1 TΩ or 1 GΩ, with `gmin=1e-10`, `itl4=100`, `trtol=3`, `abstol=1e-13`, `chgtol=1e-15` alone, `reltol=2e-3`, and with the largest time step at 1 ns. The trapezoidal method and `reltol=2e-3` stop already during the ramp. Only `abstol=1e-11 vntol=1e-5 chgtol=1e-15` together carried the launch through, in 22 CPU-minutes, and gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C. `reltol=1e-4` had not finished after 25 minutes. The quiet settling before the launch alone takes 7,143 iterations at about 46 ms each.
 
 The `ratio` bench, which holds the bias and both lines from an operating point with the `.nodeset`, passes the same edge from the coarse line into the fine line without trouble. With the MUX, set to code 83 by tie cells, and the comparator added to that bench, its operating point fails (gmin and source stepping, then the transient operating point), so the unselected tree nodes of the MUX, which see only off gates, are the first suspect for the operating point. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list. Each launch is stopped after 17 minutes so that CI's time stays bounded.
+
+### 2.3 Header turn-on
+
+The transient of the control behind its header stopped with "timestep too small" 2.6 ns after the PD release at tt and at ss, while VDDC charged through the header. With `reltol=1e-4` it runs through the release and a whole conversion at tt, ss and ff.
 
 ## 3 Bias core
 

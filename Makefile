@@ -9,7 +9,7 @@ BUILD       = build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl netlists logic convert blocks pytest signoff test clean
+.PHONY: all ctrl netlists logic convert bench blocks pytest signoff test clean
 
 all: ctrl netlists
 
@@ -50,6 +50,10 @@ netlists:
 
 convert: ctrl
 	VILTRA_PLAN=one signoff sim signoff/viltra.toml convert --corner tt
+
+# CPU time, steps and iterations of one launch and one conversion at tt
+bench: ctrl
+	signoff sim signoff/viltra.toml cost --corner tt
 
 # block benches that no row of the specification names, at every corner
 blocks:

@@ -8,7 +8,8 @@ The analog blocks are transistors from $SIGNOFF_NETLIST. In the conversions the
 control runs as its SystemVerilog in Icarus through d_cosim, behind bridges of
 set delay and edge and kit interface cells. In the settled conversion at 27 C
 on the typical corner it is the synthesized kit-cell netlist, and that run
-gives the active power.
+gives the active power. The first code after the wake wait is compared with
+the settled conversion at 27 C, which uses the same trim tap.
 """
 
 import argparse
@@ -21,7 +22,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import build_control, code_of, conversion_deck, run, trim_search  # noqa: E402
+from viltra_decks import (build_control, code_of, conversion_deck, operating_point, run,  # noqa: E402
+                          trim_search)
 
 
 def main():
@@ -36,9 +38,10 @@ def main():
     vvp = build_control(folder)
     started = time.time()
 
-    trim, measured, predicted, tau, m_prime = trim_search(folder)
+    trim, measured, predicted, tau, m_prime, _ = trim_search(folder)
     print(f"eq_code_middle_tap = {measured:.3f}")
     print(f"tau_ns = {tau:.4f}")
+    print(f"m_prime = {m_prime:.2f}")
     print(f"trim_tap = {trim}")
     print(f"eq_code_27c = {predicted:.3f}")
 
@@ -48,7 +51,10 @@ def main():
     if not args.one:
         jobs |= {"cold": (0, False, False), "hot": (100, False, False), "first": (27, True, False)}
     with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(run, folder / f"convert_{name}", conversion_deck(temp, trim, vvp, wake, kit))
+        points = {name: pool.submit(operating_point, folder, temp, trim, not wake)
+                  for name, (temp, wake, _) in jobs.items()}
+        futures = {name: pool.submit(run, folder / f"convert_{name}",
+                                     conversion_deck(temp, trim, vvp, points[name].result(), wake, kit), [vvp])
                    for name, (temp, wake, kit) in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
 

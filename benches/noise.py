@@ -18,23 +18,25 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (KIT_CELLS, PERIOD_NS, SELECTED_TAP, equivalent, header, launch_deck, run,  # noqa: E402
-                          trim_inputs, trim_search)
+from viltra_decks import (KIT_CELLS, PERIOD_NS, SELECTED_TAP, equivalent, header, launch_deck,  # noqa: E402
+                          operating_point, run, trim_inputs, trim_search)
 
 TRAVERSAL_S = 1e-6
 SENSE_GAIN = 1e6
 TAPS = " ".join(f"T{tap}" for tap in range(256))
+SEGMENTS = " ".join(["flush"] * 15)
 
 
 def noise_deck(trim):
     return "".join([
-        "* viltra noise of the cell current\n", header(27, ramp=False),
+        "* viltra noise of the cell current\n", header(27),
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n', f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
         ".options sparse\n", ".nodeset v(vbp)={vdd-0.56} v(vbpc)={vdd-0.8}\n",
-        "XTEN en vbench 0 sg13g2_tiehi\nXTIN linein vbench 0 sg13g2_tiehi\n", trim_inputs(trim),
+        "XTEN en vbench 0 sg13g2_tiehi\nXTIN linein vbench 0 sg13g2_tiehi\n",
+        "XTFL flush vbench 0 sg13g2_tiehi\n", trim_inputs(trim),
         "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
-        "XCOARSE vdd vdd 0 0 vbp vbpc linein co viltra_coarse_line\n",
-        f"XFINE vdd vdd 0 0 vbp vbpc co {TAPS} viltra_fine_line\n",
+        "XCOARSE vdd vdd 0 0 vbp vbpc flush linein co viltra_coarse_line\n",
+        f"XFINE vdd vdd 0 0 vbp vbpc flush co {SEGMENTS} {TAPS} viltra_fine_line\n",
         "XWVBP vbp 0 cparasitic c=1p\nXWVBPC vbpc 0 cparasitic c=1p\n",
         "* replica cell source into the switching threshold\n",
         "XREPU mid vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
@@ -58,13 +60,17 @@ def spectrum(path):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, _, _, tau, _ = trim_search(folder)
+    trim, _, _, tau, _, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
 
     points = {"cold": 0, "hot": 100}
+
+    def launch(name, temp):
+        point = operating_point(folder, temp, trim)
+        return run(folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, point))
+
     with ThreadPoolExecutor(len(points) + 1) as pool:
-        futures = {name: pool.submit(run, folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP))
-                   for name, temp in points.items()}
+        futures = {name: pool.submit(launch, name, temp) for name, temp in points.items()}
         noise = pool.submit(run, folder / "noise", noise_deck(trim))
         codes = {name: equivalent(future.result())[0] for name, future in futures.items()}
         log = noise.result()

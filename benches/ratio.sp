@@ -21,6 +21,7 @@ Vdd     vdd 0 {vdd}
 Vlaunch launch_src 0 pulse(0 {vdd} 20n 200p 200p 10u 20u)
 Rlaunch launch_src launch 1k
 Xdrive  line_in launch vdd 0 sg13g2_inv_1
+Xflush  flush   launch vdd 0 sg13g2_inv_2
 
 * bias core, trim on the middle tap
 XBIAS   vdd 0 en trim0 trim1 trim2 vbp vbpc viltra_bias
@@ -31,8 +32,10 @@ XTRIM2  trim2 vdd 0 sg13g2_tielo
 XWVBP   vbp   0 cparasitic c=1p
 XWVBPC  vbpc  0 cparasitic c=1p
 
-Xcoarse vdd vdd 0 0 vbp vbpc line_in coarse_out viltra_coarse_line
-Xfine   vdd vdd 0 0 vbp vbpc coarse_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
+Xcoarse vdd vdd 0 0 vbp vbpc flush line_in coarse_out viltra_coarse_line
+* every segment enabled
+Xfine   vdd vdd 0 0 vbp vbpc flush coarse_out vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40
 + t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
 + t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80 t81 t82 t83 t84 t85 t86 t87 t88
@@ -66,7 +69,7 @@ Xload   0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 
 .control
 save v(line_in) v(coarse_out) v(t31) v(t127) v(t128) v(t223) v(t255) v(xfine.xcell128.ramp)
 + v(xfine.xcell128.source) v(xfine.xcell128.switch) v(vdd)
-tran 1n 3u
+tran 1n 3u 0 0.25n
 
 meas tran launch_at   when v(line_in)={vdd/2} fall=1
 meas tran coarse_at   when v(coarse_out)={vdd/2} fall=1
@@ -84,7 +87,7 @@ meas tran source_v    find v(xfine.xcell128.source) at=output_at
 meas tran switch_v    find v(xfine.xcell128.switch) at=output_at
 meas tran supply_v    find v(vdd) at=output_at
 
-let coarse_count = 32
+let coarse_count = 8
 let tau_ns      = (tap223_at - tap31_at) / 192 * 1e9
 let coarse_ns   = (coarse_at - launch_at) * 1e9
 let ratio       = coarse_ns / tau_ns / coarse_count

@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import SELECTED_TAP, equivalent, launch_deck, run, trim_search  # noqa: E402
+from viltra_decks import SELECTED_TAP, equivalent, launch_deck, operating_point, run, trim_search  # noqa: E402
 
 SUPPLIES = (1.08, 1.20, 1.32)
 
@@ -24,10 +24,14 @@ def main():
     print(f"trim_tap = {trim}")
 
     points = {f"vdd{vdd:.2f}": (27, vdd) for vdd in SUPPLIES} | {"cold": (0, 1.2), "hot": (100, 1.2)}
+
+    def launch(name, temp, vdd):
+        point = operating_point(folder, temp, trim, vdd=vdd)
+        return equivalent(run(folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, point, vdd)))[0]
+
     with ThreadPoolExecutor(len(points)) as pool:
-        futures = {name: pool.submit(run, folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, vdd))
-                   for name, (temp, vdd) in points.items()}
-        codes = {name: equivalent(future.result())[0] for name, future in futures.items()}
+        futures = {name: pool.submit(launch, name, temp, vdd) for name, (temp, vdd) in points.items()}
+        codes = {name: future.result() for name, future in futures.items()}
 
     for name, code in codes.items():
         print(f"eq_code_{name.replace('.', 'p')} = {code:.3f}")

@@ -8,6 +8,8 @@ so that the macro's current is read alone.
 """
 
 import os
+import re
+import shutil
 import subprocess
 import sys
 import time
@@ -22,20 +24,34 @@ KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 
 PERIOD_NS = 1000.0
 
-# Every run starts from zero volts with the supplies ramping, as at power-up: the
-# operating point of the whole macro did not converge within minutes.
-RAMP_NS = 500.0
-SETTLE_NS = 3000.0
+# Every run starts from an operating point of the steady supplies, found with a
+# starting guess for every node of the macro (idle_nodesets).
+LAUNCH_NS = 100.0
+
+# Transient settings of the whole-circuit runs. The default chgtol of 1e-14 C
+# is larger than the whole charge of a fine cell's ramp, so it switched the
+# truncation-error control off for the small nodes: the step grew across fast
+# edges until Newton failed and the run stopped with "timestep too small". A
+# launch keeps its equivalent code within 0.2 LSB of a launch at a 0.25 ns
+# largest step with 1e-17, and a conversion, whose codes are whole numbers,
+# takes 1e-16 for fewer steps.
+LAUNCH_OPTIONS = "chgtol=1e-17 klu"
+CONVERSION_OPTIONS = "chgtol=1e-16 klu"
+REFERENCE_OPTIONS = "chgtol=1e-18 klu"
+
+# Largest time step. Without it ngspice takes the print step, 1 ns, as the
+# largest step, and the quiet parts of a run cost as much as the edges.
+MAX_STEP_NS = 50
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
-RUN_LIMIT_S = 17 * 60
+RUN_LIMIT_S = 40 * 60
 
 TARGET_CODE = 83
 TRIM_TAPS = 8
 FIRST_TRIM = 3
 GEOMETRIC_STEP = 1.093
 SELECTED_TAP = 83
-TAPS_FOR_TAU = (31, 95, 159, 223)
+TAPS_FOR_TAU = (23, 47, 71, 95)
 
 SEL_BITS = [f"SEL{bit}" for bit in range(7, -1, -1)]
 CODE_BITS = [f"CODE{bit}" for bit in range(7, -1, -1)]
@@ -45,18 +61,14 @@ CODE_BITS = [f"CODE{bit}" for bit in range(7, -1, -1)]
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def header(temp, vdd=None, ramp=True):
-    """The tool's header with this run's own temperature, and supply where given.
-
-    Transients ramp the supplies from zero; an operating point needs them steady.
-    """
+def header(temp, vdd=None):
+    """The tool's header with this run's own temperature and steady supplies."""
     lines = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
              if not line.lower().startswith(".temp")]
     lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
-    source = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
-    return "\n".join(lines) + f"\n\nVdd vdd 0 {source}\nVbench vbench 0 {source}\n"
+    return "\n".join(lines) + "\n\nVdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n"
 
 
 def netlist():
@@ -83,13 +95,23 @@ def level(name, high):
     return driven(name, "0" if high else "{vdd}")
 
 
-def step(name, at_ns, rising):
+def step_input(name, at_ns, rising):
     start, end = ("{vdd}", "0") if rising else ("0", "{vdd}")
     return driven(name, f"pwl(0 {start} {at_ns}n {start} {at_ns + 0.2}n {end})")
 
 
+def trim_levels(tap):
+    return {f"TRIM{bit}": bool((tap >> bit) & 1) for bit in range(3)}
+
+
+def select_levels(code):
+    """SEL of a trial code, and the segment enables up to its tap's segment."""
+    return ({f"SEL{bit}": bool((code >> bit) & 1) for bit in range(8)}
+            | {f"SEG{segment}": segment <= code >> 4 for segment in range(1, 16)})
+
+
 def trim_inputs(tap):
-    return "".join(level(f"TRIM{bit}", (tap >> bit) & 1) for bit in range(3))
+    return "".join(level(name, on) for name, on in trim_levels(tap).items())
 
 
 def loads(nodes):
@@ -97,31 +119,135 @@ def loads(nodes):
     return "".join(f"XL{node} {node}_load {node} vbench 0 sg13g2_inv_1\n" for node in nodes)
 
 
-ANALOG = ("XANALOG vdd 0 CLK EN LAUNCH PRE " + " ".join(SEL_BITS)
+SEG_BITS = [f"SEG{segment}" for segment in range(15, 0, -1)]
+
+ANALOG = ("XANALOG vdd 0 CLK EN LAUNCH PRE " + " ".join(SEL_BITS) + " " + " ".join(SEG_BITS)
           + " TRIM0 TRIM1 TRIM2 DEC CLKI viltra_analog\n")
 
 
 def cosim_control(vvp):
+    """The control's RTL in Icarus, behind bridges of set delay and edge.
+
+    EN is the plain inverse of PD on the always-on supply, so it is a kit
+    inverter here as in the macro. The co-simulator sets its outputs only once
+    the transient starts, so the bridge would hold EN low through the operating
+    point.
+    """
     inputs = ["CLKI", "RST_N", "PD", "START", "DEC"]
-    outputs = ["EN", "LAUNCH", "PRE", *SEL_BITS, *CODE_BITS, "DONE", "READY"]
+    outputs = ["EN_RTL", "LAUNCH", "PRE", *SEL_BITS, *SEG_BITS, *CODE_BITS, "DONE", "READY"]
     digital_in = " ".join(f"d_{node}" for node in inputs)
     digital_out = " ".join(f"d_{node}" for node in outputs)
     return (f"AIN [{' '.join(inputs)}] [{digital_in}] to_logic\n"
             f".model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)\n"
             f"ACTRL [{digital_in}] [{digital_out}] control\n"
-            f'.model control d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p\n'
+            f'.model control d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=10p\n'
             f"AOUT [{digital_out}] [{' '.join(outputs)}] to_analog\n"
             f".model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
-            f"input_load=1f t_rise=100p t_fall=100p)\n")
+            f"input_load=1f t_rise=100p t_fall=100p)\n"
+            "XEN EN PD vdd 0 sg13g2_inv_1\n")
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def bias_deck(temp, trim, enabled=True, vdd=None):
+    """Bias core and one idle fine cell alone, whose operating point seeds the macro's."""
+    return "".join([f"* viltra bias point, trim {trim}{'' if enabled else ', PD'}\n", header(temp, vdd), netlist(),
+                    f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
+                    f"XTEN en vbench 0 {'sg13g2_tiehi' if enabled else 'sg13g2_tielo'}\n",
+                    trim_inputs(trim), "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
+                    "XCELL vdd vdd 0 0 vbp vbpc vdd vdd out tap viltra_fine_cell\n",
+                    ".control\nop\nprint all\n.endc\n.end\n"])
+
+
+_NODE = re.compile(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", re.M)
+
+
+def bias_point(log):
+    """Node voltages of the bias deck's operating point, named as inside viltra_analog."""
+    found = {name: float(value) for name, value in _NODE.findall(log) if not name.endswith("#branch")}
+    if not {"vbp", "vbpc", "xcell.switch"} <= found.keys():
+        raise measure.MeasureError("the bias operating point printed no VBP, VBPC or cell switch node")
+    point = {name: value for name, value in found.items() if name.startswith("xbias.")}
+    point |= {"vbp": found["vbp"], "vbpc": found["vbpc"], "switch": found["xcell.switch"]}
+    return point
+
+
+def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
+    """A starting guess for every node of the analog half, idle.
+
+    levels {name: bool} gives the level of every input of viltra_analog (EN,
+    LAUNCH, PRE, SEL, SEG, CLK and TRIM at least); the names in driven come from
+    the bench through a kit inverter, and those in loaded drive one. The lines are idle with every ramp
+    cleared, the tree passes the idle level of the taps through its three
+    inversions, the comparator is precharged and holds "late", and the bias
+    nodes come from the bias deck. In PD the switched rail is guessed near
+    ground. PSP has no voltage limiting, so a node left at zero can throw the
+    first Newton step far enough for a device to return nan.
+    """
+    high, low, middle = f"{vdd:.4g}", "0", f"{vdd - 0.5:.4g}"
+    level = {name: high if on else low for name, on in levels.items()}
+    inverse = {name: low if on else high for name, on in levels.items()}
+    enabled = levels["EN"]
+    rail = high if enabled else "0.1"
+    outer = macro.rpartition(".")[0] + "." if "." in macro else ""
+    guess = {f"{'' if name in driven else outer}{name.lower()}": level[name] for name in levels}
+    guess |= {f"{name.lower()}_drv": inverse[name] for name in driven}
+    guess |= {f"{outer}clki": level["CLK"], f"{outer}dec": high if enabled else low}
+    guess |= {f"{name.lower()}_load": inverse.get(name, low if enabled else high) for name in loaded}
+    cells = {}
+
+    # interface cells
+    cells |= {"clkb": inverse["CLK"], "xbclk.net1": inverse["CLK"],
+              "eni": level["EN"], "xben.net1": inverse["EN"], "xsw.enb": inverse["EN"],
+              "prei": level["PRE"], "xbpre.net1": inverse["PRE"],
+              "linein": inverse["LAUNCH"], "flush": inverse["LAUNCH"],
+              "xdec.net4": low if enabled else high, "xdec.net2": low}
+
+    # lines
+    for line, count in (("xfine", 256), ("xcoarse", 8)):
+        for cell in range(count):
+            cells |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": low,
+                      f"{line}.xcell{cell}.switch": f"{point['switch']:.6g}" if enabled else high}
+    cells |= {f"xfine.chain{cell}": rail for cell in range(256)}
+    cells |= {f"t{tap}": rail for tap in range(256)}
+    cells |= {f"xcoarse.stage{cell}": rail for cell in range(7)}
+    cells |= {f"xfine.xcell{16 * segment - 1}.stop": low for segment in range(1, 16)}
+    cells |= {"co": rail, "vddl": rail, "vssl": low}
+
+    # tree levels 1 to 4 pass the high taps, a rebuffer inverts after levels 4 and 6
+    for tree_level in range(1, 8):
+        value = rail if tree_level <= 4 or tree_level >= 7 else low
+        cells |= {f"xmux.n{tree_level}_{index}": value for index in range(256 >> tree_level)}
+    cells |= {f"xmux.b4_{index}": low for index in range(16)}
+    cells |= {f"xmux.b6_{index}": rail for index in range(4)}
+    cells |= {"xmux.top": rail, "dly": low}
+    for bit in range(8):
+        on = levels[f"SEL{bit}"] and enabled
+        cells |= {f"xmux.st{bit}": rail if on else low, f"xmux.sb{bit}": low if on else rail}
+
+    # comparator precharged, latch on late
+    cells |= {f"xsaff.{node}": rail for node in ("xd", "xdb", "pd", "pdb", "pqb")}
+    cells |= {"q": rail, "qb": low, "xsaff.nqb": low, "xsaff.tail": middle if enabled else low,
+              "xsaff.nq": middle if enabled else low}
+
+    guess |= {f"{macro}.{name}": value for name, value in cells.items()}
+    guess |= {f"{macro}.{name}": f"{value:.6g}" for name, value in point.items() if name != "switch"}
+    names = sorted(guess)
+    return "".join(".nodeset " + " ".join(f"v({name})={guess[name]}" for name in names[start:start + 8]) + "\n"
+                   for start in range(0, len(names), 8))
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(folder, text):
-    """Run one deck in its own folder; the log text, or an exception on any failure."""
+def run(folder, text, files=()):
+    """Run one deck in its own folder with copies of files; the log text, or an exception on any failure."""
     folder.mkdir(parents=True, exist_ok=True)
+    for path in files:
+        shutil.copy(path, folder)
     (folder / "deck.sp").write_text(text)
     started = time.time()
     try:
@@ -144,21 +270,29 @@ def corner_vdd(vdd=None):
     return float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
 
 
-def launch_deck(temp, trim, selected, vdd=None):
-    """One launch through the lines with a fixed tap: the trim search's short bench."""
-    launch_ns = SETTLE_NS
-    stop_ns = launch_ns + 1.6 * PERIOD_NS
+def launch_deck(temp, trim, selected, point, vdd=None, step=None):
+    """One launch through the lines with a fixed tap: the trim search's short bench.
+
+    It starts from the operating point of the idle macro with CLK low, so the
+    launch needs no settling time before it. The segments up to the selected
+    tap's are enabled, as in a conversion step.
+    """
+    stop_ns = LAUNCH_NS + 1.6 * PERIOD_NS
     half = corner_vdd(vdd) / 2
+    inputs = {"CLK": False, "EN": True, "LAUNCH": False, "PRE": False, **trim_levels(trim), **select_levels(selected)}
+    options = LAUNCH_OPTIONS if step is None else REFERENCE_OPTIONS
     lines = [f"* viltra launch, trim {trim}, tap {selected}", header(temp, vdd), netlist(),
              f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG,
-             clock(launch_ns), level("EN", True), step("LAUNCH", launch_ns, True),
-             driven("PRE", f"pwl(0 {{vdd}} {launch_ns}n {{vdd}} {launch_ns + 0.2}n 0 "
-                           f"{launch_ns + 300}n 0 {launch_ns + 300.2}n {{vdd}})"),
-             trim_inputs(trim), "".join(level(f"SEL{bit}", (selected >> bit) & 1) for bit in range(8)),
-             loads(["DEC"]), ".control\n",
+             clock(LAUNCH_NS), level("EN", True), step_input("LAUNCH", LAUNCH_NS, True),
+             driven("PRE", f"pwl(0 {{vdd}} {LAUNCH_NS}n {{vdd}} {LAUNCH_NS + 0.2}n 0 "
+                           f"{LAUNCH_NS + 300}n 0 {LAUNCH_NS + 300.2}n {{vdd}})"),
+             trim_inputs(trim), "".join(level(name, on) for name, on in select_levels(selected).items()),
+             loads(["DEC"]), f".options {options}\n",
+             idle_nodesets(point, corner_vdd(vdd), inputs, driven=inputs, loaded=["DEC"]),
+             ".control\n",
              "save " + " ".join(f"v(xanalog.t{tap})" for tap in TAPS_FOR_TAU) + " v(xanalog.dly) v(clki)\n",
-             f"tran 5n {stop_ns}n uic\n"]
-    window = f"td={launch_ns - 10}n"
+             f"tran 1n {stop_ns}n 0 {step or MAX_STEP_NS}n\n", "rusage all\n"]
+    window = f"td={LAUNCH_NS - 10}n"
     for tap in TAPS_FOR_TAU:
         lines.append(f"meas tran fall{tap} when v(xanalog.t{tap})={half} fall=1 {window}\n")
     lines += [f"meas tran clk1 when v(clki)={half} rise=1 {window}\n",
@@ -176,21 +310,31 @@ def equivalent(log):
     return measure.equivalent_code(SELECTED_TAP, tau, (check - clk1) * 1e9, period), tau
 
 
-def conversion_deck(temp, trim, vvp, first_after_wake=False, kit_control=False):
-    """RST_N released after the supply ramp; START held early, so the conversion follows READY.
+def conversion_deck(temp, trim, vvp, point, first_after_wake=False, kit_control=False):
+    """RST_N released after the first rising CLK edge; START held early, so the conversion follows READY.
 
-    A settled run holds PD low from the start, so the bias core starts with the
-    supply and settles long before READY. A wake run holds PD high until just
-    after a rising CLK edge, the latest point for the wait. With kit_control the
-    control is the synthesized kit-cell netlist, and the run also gives the mean
-    supply current over the steps of the conversion. Back to back, a conversion
-    takes 18 periods, two of them with the line idle, so that mean is the higher
-    figure.
+    RST_N is low from the start, so Icarus sees no falling edge of it, and the
+    first rising CLK edge is what resets the control's flip-flops. START rises
+    after PD falls, because PD clears a START that rose during PD.
+
+    A settled run holds PD low from the start, so it starts from the operating
+    point of the running macro. A wake run starts from the operating point in
+    PD, as after a long power-down, and releases PD just after a rising CLK
+    edge, the latest point for the wait. With kit_control the control is the
+    synthesized kit-cell netlist, and the run also gives the mean supply current
+    over the steps of the conversion. Back to back, a conversion takes 18
+    periods, two of them with the line idle, so that mean is the higher figure.
     """
-    wake_ns = SETTLE_NS + 50.0
-    stop_ns = (wake_ns if first_after_wake else 0) + 29 * PERIOD_NS
-    half = corner_vdd() / 2
+    first_rise_ns = 500.0
+    wake_ns = first_rise_ns + 2 * PERIOD_NS + 50.0 if first_after_wake else 0.0
+    stop_ns = wake_ns + first_rise_ns + 28 * PERIOD_NS
+    vdd = corner_vdd()
     code = " ".join(CODE_BITS)
+    outputs = CODE_BITS + ["DONE", "READY"]
+    levels = {"CLK": False, "EN": not first_after_wake, "LAUNCH": False, "PRE": False, "RST_N": False,
+              "PD": first_after_wake, "START": False, **trim_levels(trim), **select_levels(0),
+              **{name: False for name in outputs}}
+    driven = ["CLK", "RST_N", "PD", "START", *trim_levels(trim)]
     if kit_control:
         macro = (f'.include "{ROOT}/cells/viltra_top.spice"\n'
                  f"XTOP vdd 0 CLK RST_N PD START TRIM0 TRIM1 TRIM2 {code} DONE READY viltra_top\n")
@@ -200,14 +344,17 @@ def conversion_deck(temp, trim, vvp, first_after_wake=False, kit_control=False):
         launch = "v(LAUNCH)"
     lines = [f"* viltra conversion at {temp} C{' after wake' if first_after_wake else ''}", header(temp),
              netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', macro,
-             clock(PERIOD_NS), step("RST_N", RAMP_NS + 300.0, True),
-             step("PD", wake_ns, False) if first_after_wake else level("PD", False),
-             step("START", wake_ns + 500.0, True), trim_inputs(trim),
-             loads(CODE_BITS + ["DONE", "READY"]), ".control\n",
-             "save " + " ".join(f"v({node})" for node in CODE_BITS + ["DONE", "READY"]) + f" {launch} i(Vdd)\n",
-             f"tran 10n {stop_ns}n uic\n",
-             f"meas tran first_launch when {launch}={half} rise=1\n",
-             f"meas tran done_at when v(DONE)={half} rise=1\n",
+             clock(first_rise_ns), step_input("RST_N", first_rise_ns + 200.0, True),
+             step_input("PD", wake_ns, False) if first_after_wake else level("PD", False),
+             step_input("START", wake_ns + first_rise_ns + 700.0, True), trim_inputs(trim), loads(outputs), f".options {CONVERSION_OPTIONS}\n",
+             idle_nodesets(point, vdd, levels, driven=driven, loaded=outputs,
+                           macro="xtop.xanalog" if kit_control else "xanalog"),
+             ".control\n",
+             "* XSPICE bridges would cut trtol from 7 to 1 and double the time steps\n", "set xtrtol=7\n",
+             "save " + " ".join(f"v({node})" for node in outputs) + f" {launch} i(Vdd)\n",
+             f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
+             f"meas tran first_launch when {launch}={vdd / 2} rise=1\n",
+             f"meas tran done_at when v(DONE)={vdd / 2} rise=1\n",
              "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n"]
     lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
     lines += ["rusage all\n", ".endc\n.end\n"]
@@ -225,9 +372,20 @@ def code_of(log, vdd):
 # ------------------------------------------------------------------------------
 
 def build_control(folder):
+    """The control's Icarus image, which each conversion run copies beside its deck.
+
+    ngspice lowers the case of the path in the model line, so the deck names
+    the copy alone.
+    """
     vvp = folder / "ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/viltra_ctrl.sv")], check=True)
-    return vvp.name
+    return vvp
+
+
+def operating_point(folder, temp, trim, enabled=True, vdd=None):
+    """The bias deck's operating point for a run at this temperature, trim and supply."""
+    name = f"bias_{temp:g}c_trim{trim}{'' if enabled else '_pd'}{'' if vdd is None else f'_{vdd:.2f}v'}"
+    return bias_point(run(folder / name, bias_deck(temp, trim, enabled, vdd)))
 
 
 def trim_search(folder):
@@ -237,9 +395,10 @@ def trim_search(folder):
     equivalent code is predicted from the one launch. The conversions that
     follow show the codes that the chosen tap gives.
     """
-    log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP))
+    point = operating_point(folder, 27, FIRST_TRIM)
+    log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP, point))
     measured, tau = equivalent(log)
     offset = PERIOD_NS / tau - measured
     predicted = {tap: (measured + offset) * GEOMETRIC_STEP ** (FIRST_TRIM - tap) - offset for tap in range(TRIM_TAPS)}
     best = measure.nearest_tap(predicted, TARGET_CODE)
-    return best, measured, predicted[best], tau, offset
+    return best, measured, predicted[best], tau, offset, measure.run_cost(log)

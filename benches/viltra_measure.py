@@ -42,6 +42,28 @@ def need(found, *names):
     return picked
 
 
+_COST = {"cpu_s": "Total analysis time (seconds)", "steps": "Accepted timepoints",
+         "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def run_cost(text):
+    """CPU seconds of the analysis, accepted and rejected time steps and Newton
+    iterations of one ngspice run, from the lines that `rusage all` prints."""
+    cost = {}
+    for key, label in _COST.items():
+        found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", text, re.M)
+        if not found:
+            raise MeasureError(f"the log has no line '{label} = N'")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"'{label} = {found[-1]}' is no number") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"'{label} = {found[-1]}' is no count or time")
+        cost[key] = value
+    return cost
+
+
 # ------------------------------------------------------------------------------
 # Codes
 # ------------------------------------------------------------------------------

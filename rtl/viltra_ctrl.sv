@@ -14,6 +14,7 @@ module viltra_ctrl (
     output logic       LAUNCH,
     output logic       PRE,
     output logic [7:0] SEL,
+    output logic [15:1] SEG,
     output logic [7:0] CODE,
     output logic       DONE,
     output logic       READY
@@ -71,6 +72,11 @@ module viltra_ctrl (
     logic [7:0] trial_bit;
     assign trial_bit = 8'h01 << count;
     assign SEL       = result | (busy ? trial_bit : 8'h00);
+
+    // Segment enables, a thermometer of the trial code's upper nibble. The fine
+    // line stops after the selected tap's segment, so the rest never toggles.
+    for (genvar segment = 1; segment < 16; segment++)
+        assign SEG[segment] = SEL[7:4] >= 4'(segment);
     assign READY     = awake & ~busy;
 
     always_ff @(posedge CLK or negedge run_n)

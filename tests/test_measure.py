@@ -27,6 +27,34 @@ def test_need_fails_on_missing_and_nan():
         measure.need({"a": math.nan}, "a")
 
 
+RUSAGE = """Transient iterations = 15999
+Circuit Equations = 14554
+Accepted timepoints = 3881
+Rejected timepoints = 1126
+Total analysis time (seconds) = 434.241
+Matrix load time = 394.204
+"""
+
+
+def test_run_cost_known_answer():
+    cost = measure.run_cost(RUSAGE)
+    assert cost == {"cpu_s": 434.241, "steps": 3881, "rejected": 1126, "iterations": 15999}
+
+
+def test_run_cost_takes_the_last_report():
+    cost = measure.run_cost(RUSAGE + RUSAGE.replace("434.241", "868.482"))
+    assert cost["cpu_s"] == pytest.approx(868.482)
+
+
+def test_run_cost_fails_on_missing_or_garbled_lines():
+    with pytest.raises(measure.MeasureError):
+        measure.run_cost(RUSAGE.replace("Accepted timepoints = 3881\n", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.run_cost(RUSAGE.replace("434.241", "4x4"))
+    with pytest.raises(measure.MeasureError):
+        measure.run_cost(RUSAGE.replace("434.241", "nan"))
+
+
 # codes
 
 def test_code_from_levels_msb_first():
@@ -182,3 +210,29 @@ def test_temperature_from_code_rejects_bad_input():
         measure.temperature_from_code(83, 0, 517)
     with pytest.raises(measure.MeasureError):
         measure.temperature_from_code(-600, 600, 517)
+
+
+# operating point of the bias deck
+
+BIAS_PRINT = """vbp = 6.3310759756e-01
+vbpc = 3.9934390978e-01
+vdd#branch = -2.178826909e-05
+xbias.vref = 3.9966762064e-01
+xcell.switch = 7.6418140592e-01
+n.xbias.xdiv.xd1.nsg13_lv_pmos#gp = 4.2165398201e-13
+"""
+
+
+def test_bias_point_names_nodes_as_in_the_macro():
+    import viltra_decks as decks
+    point = decks.bias_point(BIAS_PRINT)
+    assert point == {"xbias.vref": pytest.approx(0.39966762064), "vbp": pytest.approx(0.63310759756),
+                     "vbpc": pytest.approx(0.39934390978), "switch": pytest.approx(0.76418140592)}
+
+
+def test_bias_point_fails_without_the_bias_lines():
+    import viltra_decks as decks
+    with pytest.raises(measure.MeasureError):
+        decks.bias_point(BIAS_PRINT.replace("vbpc = 3.9934390978e-01\n", ""))
+    with pytest.raises(measure.MeasureError):
+        decks.bias_point("vbp = 6.33e-01\nvbpc = nan\nxcell.switch = 0.76\n")

@@ -15,7 +15,8 @@ import sys
 
 KIT_SPICE = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 PORT_ORDER = ["CLK", "RST_N", "PD", "START", "DEC", "EN", "LAUNCH", "PRE",
-              *[f"SEL{bit}" for bit in range(7, -1, -1)], *[f"CODE{bit}" for bit in range(7, -1, -1)], "DONE", "READY"]
+              *[f"SEL{bit}" for bit in range(7, -1, -1)],
+              *[f"SEG{segment}" for segment in range(15, 0, -1)], *[f"CODE{bit}" for bit in range(7, -1, -1)], "DONE", "READY"]
 
 
 def kit_pins(path):
@@ -38,7 +39,7 @@ def convert(design, pins):
     nets = {0: "VSS", 1: "VDD", "0": "VSS", "1": "VDD"}
     for name, port in module["ports"].items():
         bits = port["bits"]
-        for index, bit in enumerate(bits):
+        for index, bit in enumerate(bits, start=port.get("offset", 0)):
             nets[bit] = spice_name(name if len(bits) == 1 else f"{name}[{index}]")
     for name, net in module["netnames"].items():
         for index, bit in enumerate(net["bits"]):

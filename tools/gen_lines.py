@@ -6,12 +6,13 @@
 from pathlib import Path
 
 FINE_COUNT   = 256
-COARSE_COUNT = 32
+SEGMENT      = 16
+COARSE_COUNT = 8
 TAP_WIRE     = "2f"
 CHAIN_WIRE   = "0.5f"
 COARSE_WIRE  = "1f"
 
-SUPPLIES = "VDD VDDL VSS VSSL VBP VBPC"
+SUPPLIES = "VDD VDDL VSS VSSL VBP VBPC FLUSH"
 ROOT     = Path(__file__).resolve().parent.parent
 
 
@@ -35,13 +36,21 @@ def wrap(words, first, indent="+ ", width=100):
 
 def fine_line():
     taps  = [f"T{k}" for k in range(FINE_COUNT)]
+    enables = [f"SEG{k}" for k in range(1, FINE_COUNT // SEGMENT)]
     lines = banner("viltra_fine_line.spice", "256 fine cells with a tap after each")
-    lines += wrap(taps, f".subckt viltra_fine_line {SUPPLIES} IN")
-    lines += ["", "* Cells, chained through OUT, each tap from its own inverter"]
+    lines += wrap(enables + taps, f".subckt viltra_fine_line {SUPPLIES} IN")
+    lines += ["", "* Cells, chained through OUT, each tap from its own inverter",
+              f"* The last cell of each {SEGMENT}-cell segment passes the edge on only while",
+              "* the next segment is enabled."]
     previous = "IN"
     for k, tap in enumerate(taps):
         chain = f"chain{k}"
-        lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<8} {chain:<8} {tap:<4} viltra_fine_cell")
+        segment = (k + 1) // SEGMENT
+        if (k + 1) % SEGMENT == 0 and segment < FINE_COUNT // SEGMENT:
+            lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<8} {chain:<8} {tap:<4} SEG{segment:<2} "
+                         "viltra_fine_cell_stop")
+        else:
+            lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<8} {chain:<8} {tap:<4}       viltra_fine_cell")
         previous = chain
 
     lines += ["", "* Tap and chain wires"]

@@ -16,6 +16,7 @@ module viltra_ctrl_tb;
     logic CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, START = 1'b0, DEC;
     logic EN, LAUNCH, PRE, DONE, READY;
     logic [7:0] SEL, CODE;
+    logic [15:1] SEG;
 
     viltra_ctrl dut (.*);
 

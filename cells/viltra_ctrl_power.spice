@@ -2,7 +2,8 @@
 * viltra_ctrl_power.spice  Control behind its supply header, with isolation
 * ==============================================================================
 
-.subckt viltra_ctrl CLK RST_N PD START DEC EN LAUNCH PRE SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE READY VDD VSS
+.subckt viltra_ctrl CLK RST_N PD START DEC EN LAUNCH PRE SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ SEG15 SEG14 SEG13 SEG12 SEG11 SEG10 SEG9 SEG8 SEG7 SEG6 SEG5 SEG4 SEG3 SEG2 SEG1 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE READY VDD VSS
 
 * control supply header
 * 16u/0.3u: the control's peak on a clock edge, 0.74 mA at tt, dips VDDC by
@@ -15,7 +16,8 @@ XEN   EN PD VDD VSS sg13g2_inv_1
 XSYNC CLK RST_N EN START RUN_N START_SYNC VDD VSS viltra_ctrl_sync
 
 * switched core
-XCORE CLK RUN_N START_SYNC DEC LAUNCH_CORE PRE_CORE SEL7_CORE SEL6_CORE SEL5_CORE SEL4_CORE SEL3_CORE SEL2_CORE SEL1_CORE SEL0_CORE CODE7_CORE CODE6_CORE CODE5_CORE CODE4_CORE CODE3_CORE CODE2_CORE CODE1_CORE CODE0_CORE DONE_CORE READY_CORE VDDC VSS viltra_ctrl_core
+XCORE CLK RUN_N START_SYNC DEC LAUNCH_CORE PRE_CORE SEL7_CORE SEL6_CORE SEL5_CORE SEL4_CORE SEL3_CORE SEL2_CORE SEL1_CORE SEL0_CORE
++ SEG15_CORE SEG14_CORE SEG13_CORE SEG12_CORE SEG11_CORE SEG10_CORE SEG9_CORE SEG8_CORE SEG7_CORE SEG6_CORE SEG5_CORE SEG4_CORE SEG3_CORE SEG2_CORE SEG1_CORE CODE7_CORE CODE6_CORE CODE5_CORE CODE4_CORE CODE3_CORE CODE2_CORE CODE1_CORE CODE0_CORE DONE_CORE READY_CORE VDDC VSS viltra_ctrl_core
 
 * isolation
 * The AND's B input, RUN_N, is the grounded NMOS of its NAND stage, so a core
@@ -30,6 +32,21 @@ XISEL3    SEL3    SEL3_CORE    RUN_N VDD VSS sg13g2_and2_1
 XISEL2    SEL2    SEL2_CORE    RUN_N VDD VSS sg13g2_and2_1
 XISEL1    SEL1    SEL1_CORE    RUN_N VDD VSS sg13g2_and2_1
 XISEL0    SEL0    SEL0_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG15   SEG15   SEG15_CORE   RUN_N VDD VSS sg13g2_and2_1
+XISEG14   SEG14   SEG14_CORE   RUN_N VDD VSS sg13g2_and2_1
+XISEG13   SEG13   SEG13_CORE   RUN_N VDD VSS sg13g2_and2_1
+XISEG12   SEG12   SEG12_CORE   RUN_N VDD VSS sg13g2_and2_1
+XISEG11   SEG11   SEG11_CORE   RUN_N VDD VSS sg13g2_and2_1
+XISEG10   SEG10   SEG10_CORE   RUN_N VDD VSS sg13g2_and2_1
+XISEG9    SEG9    SEG9_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG8    SEG8    SEG8_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG7    SEG7    SEG7_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG6    SEG6    SEG6_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG5    SEG5    SEG5_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG4    SEG4    SEG4_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG3    SEG3    SEG3_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG2    SEG2    SEG2_CORE    RUN_N VDD VSS sg13g2_and2_1
+XISEG1    SEG1    SEG1_CORE    RUN_N VDD VSS sg13g2_and2_1
 XICODE7   CODE7   CODE7_CORE   RUN_N VDD VSS sg13g2_and2_1
 XICODE6   CODE6   CODE6_CORE   RUN_N VDD VSS sg13g2_and2_1
 XICODE5   CODE5   CODE5_CORE   RUN_N VDD VSS sg13g2_and2_1

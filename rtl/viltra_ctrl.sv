@@ -14,6 +14,7 @@ module viltra_ctrl (
     output logic       LAUNCH,
     output logic       PRE,
     output logic [7:0] SEL,
+    output logic [15:1] SEG,
     output logic [7:0] CODE,
     output logic       DONE,
     output logic       READY
@@ -34,12 +35,13 @@ module viltra_ctrl (
     // Switched supply
     // ---------------------------------------------------------------------------
 
-    logic       core_launch, core_pre, core_done, core_ready;
-    logic [7:0] core_sel, core_code;
+    logic        core_launch, core_pre, core_done, core_ready;
+    logic [7:0]  core_sel, core_code;
+    logic [15:1] core_seg;
 
     viltra_ctrl_core core (
         .CLK, .RUN_N(run_n), .START_SYNC(start_sync), .DEC,
-        .LAUNCH(core_launch), .PRE(core_pre), .SEL(core_sel), .CODE(core_code),
+        .LAUNCH(core_launch), .PRE(core_pre), .SEL(core_sel), .SEG(core_seg), .CODE(core_code),
         .DONE(core_done), .READY(core_ready)
     );
 
@@ -52,6 +54,7 @@ module viltra_ctrl (
     assign LAUNCH = core_launch & run_n;
     assign PRE    = core_pre & run_n;
     assign SEL    = core_sel & {8{run_n}};
+    assign SEG    = core_seg & {15{run_n}};
     assign CODE   = core_code & {8{run_n}};
     assign DONE   = core_done & run_n;
     assign READY  = core_ready & run_n;
@@ -104,6 +107,7 @@ module viltra_ctrl_core (
     output logic       LAUNCH,
     output logic       PRE,
     output logic [7:0] SEL,
+    output logic [15:1] SEG,
     output logic [7:0] CODE,
     output logic       DONE,
     output logic       READY
@@ -137,6 +141,11 @@ module viltra_ctrl_core (
     assign trial_bit = 8'h01 << count;
     assign SEL       = result | (busy ? trial_bit : 8'h00);
     assign READY     = awake & ~busy;
+
+    // Segment enables, a thermometer of the trial code's upper nibble. The fine
+    // line stops after the selected tap's segment, so the rest never toggles.
+    for (genvar segment = 1; segment < 16; segment++)
+        assign SEG[segment] = SEL[7:4] >= 4'(segment);
 
     always_ff @(posedge CLK or negedge RUN_N)
         if (!RUN_N) begin

@@ -18,13 +18,14 @@ import sys
 KIT_SPICE = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 SEL_BITS = [f"SEL{bit}" for bit in range(7, -1, -1)]
+SEG_BITS = [f"SEG{segment}" for segment in range(15, 0, -1)]
 CODE_BITS = [f"CODE{bit}" for bit in range(7, -1, -1)]
 MODULES = {
     "viltra_ctrl_sync": ["CLK", "RST_N", "EN", "START", "RUN_N", "START_SYNC"],
-    "viltra_ctrl_core": ["CLK", "RUN_N", "START_SYNC", "DEC", "LAUNCH", "PRE", *SEL_BITS, *CODE_BITS,
+    "viltra_ctrl_core": ["CLK", "RUN_N", "START_SYNC", "DEC", "LAUNCH", "PRE", *SEL_BITS, *SEG_BITS, *CODE_BITS,
                          "DONE", "READY"],
 }
-TOP_CELLS = {"sg13g2_inv_1": 1, "sg13g2_and2_1": 20, "viltra_ctrl_sync": 1, "viltra_ctrl_core": 1}
+TOP_CELLS = {"sg13g2_inv_1": 1, "sg13g2_and2_1": 35, "viltra_ctrl_sync": 1, "viltra_ctrl_core": 1}
 
 
 def kit_pins(path):
@@ -56,7 +57,7 @@ def convert(design, name, ports, pins):
     nets = {0: "VSS", 1: "VDD", "0": "VSS", "1": "VDD"}
     for port_name, port in module["ports"].items():
         bits = port["bits"]
-        for index, bit in enumerate(bits):
+        for index, bit in enumerate(bits, start=port.get("offset", 0)):
             nets[bit] = spice_name(port_name if len(bits) == 1 else f"{port_name}[{index}]")
     for net in module["netnames"].values():
         for bit in net["bits"]:

@@ -16,6 +16,7 @@ module viltra_ctrl_tb;
     logic CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, START = 1'b0, DEC;
     logic EN, LAUNCH, PRE, DONE, READY;
     logic [7:0] SEL, CODE;
+    logic [15:1] SEG;
 
     viltra_ctrl dut (.*);
 
@@ -58,6 +59,12 @@ module viltra_ctrl_tb;
             fly(flight);
         join_none
     end
+
+    // the segments up to the trial code's own are enabled, and no more
+    int segment_errors = 0;
+    always @(posedge LAUNCH)
+        #1 for (int segment = 1; segment < 16; segment++)
+            if (SEG[segment] !== (SEL[7:4] >= segment)) segment_errors++;
 
     // ---------------------------------------------------------------------------
     // Switched supply
@@ -130,8 +137,8 @@ module viltra_ctrl_tb;
     // counted from the first assertion of RST_N, at both clock edges
     bit counting = 1'b0;
     always @(posedge CLK or negedge CLK)
-        if (counting && (^{EN, LAUNCH, PRE, SEL, CODE, DONE, READY}) === 1'bx) begin
-            if (unknowns == 0) $display("unknown output at %0t ns: %b", $time, {EN, LAUNCH, PRE, SEL, CODE, DONE, READY});
+        if (counting && (^{EN, LAUNCH, PRE, SEL, SEG, CODE, DONE, READY}) === 1'bx) begin
+            if (unknowns == 0) $display("unknown output at %0t ns: %b", $time, {EN, LAUNCH, PRE, SEL, SEG, CODE, DONE, READY});
             unknowns++;
         end
 
@@ -199,9 +206,9 @@ module viltra_ctrl_tb;
         // reset test: every output known from the assertion of RST_N on
         #50 RST_N = 1'b0;
         #1 counting = 1'b1;
-        check((^{EN, LAUNCH, PRE, SEL, CODE, DONE, READY}) !== 1'bx, "outputs known at once in reset");
+        check((^{EN, LAUNCH, PRE, SEL, SEG, CODE, DONE, READY}) !== 1'bx, "outputs known at once in reset");
         #(period * 2.3);
-        check(CODE == 8'h00 && DONE == 1'b0 && READY == 1'b0 && LAUNCH == 1'b0, "outputs in reset");
+        check(CODE == 8'h00 && DONE == 1'b0 && READY == 1'b0 && LAUNCH == 1'b0 && SEG == 15'h0, "outputs in reset");
         check(EN == 1'b0, "EN low in PD");
         RST_N = 1'b1;
         clocks(3);
@@ -325,6 +332,7 @@ module viltra_ctrl_tb;
         check(READY, "READY after reset release");
 
         check(early_reads == 0, $sformatf("%0d decisions read while CLK was still high", early_reads));
+        check(segment_errors == 0, $sformatf("%0d segment enables wrong at a launch", segment_errors));
 
         $display("checks = %0d", checks);
         $display("power_cycles = %0d", power_cycles);

@@ -11,7 +11,7 @@ XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=2u    l=0.5u  ng=1 ad=0.68p  as
 XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMkeep    switch VBP  VDD    VDD  sg13_lv_pmos w=0.15u l=8u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMreset   ramp   IN    VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMflush   ramp   FLUSH VSS   VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * Load capacitor
 * About 64 fine delays a cell, so eight cells make the coarse line and a launch

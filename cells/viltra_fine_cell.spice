@@ -20,10 +20,12 @@ XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as
 XMkeep    switch VBP  VDD    VDD  sg13_lv_pmos w=0.15u l=8u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * resets
-* FLUSH clears every ramp at once when the launch ends, and holds the ramps at
-* VSS while idle and in PD, so the flush costs one edge instead of a wave.
+* FLUSH clears every ramp at once when the launch ends, so the flush costs one
+* edge instead of a wave, and ties the ramps to VSSL while idle and in PD. To
+* VSS it would leave two off PMOS between VDD and ground in every cell in PD,
+* 0.24 uA of the standby current at ff, 100 C.
 XMreset   ramp   IN    VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMflush   ramp   FLUSH VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Load capacitor, in inversion over the whole ramp
 XMload    VDD    ramp VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -56,7 +58,7 @@ XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=2u    l=0.5u  ng=1 ad=0.68p  as
 XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMkeep    switch VBP  VDD    VDD  sg13_lv_pmos w=0.15u l=8u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMreset   ramp   IN    VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMflush   ramp   FLUSH VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMload    VDD    ramp VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * gated output

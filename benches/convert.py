@@ -6,10 +6,12 @@
 
 The analog blocks are transistors from $SIGNOFF_NETLIST. In the conversions the
 control runs as its SystemVerilog in Icarus through d_cosim, behind bridges of
-set delay and edge and kit interface cells. In the settled conversion at 27 C
-on the typical corner it is the synthesized kit-cell netlist, and that run
-gives the active power. The first code after the wake wait is compared with
-the settled conversion at 27 C, which uses the same trim tap.
+set delay and edge and kit interface cells. The first code after the wake wait
+is compared with the settled conversion at 27 C, which uses the same trim tap.
+On the typical corner the active power is the supply current of the analog
+half in the settled conversion at 27 C plus that of the control as kit cells
+through one conversion of its own, since a whole conversion with the control
+as kit cells would cost half as much again.
 """
 
 import argparse
@@ -22,8 +24,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (build_control, code_of, conversion_deck, operating_point, run,  # noqa: E402
-                          trim_search)
+from viltra_decks import (build_control, code_of, control_deck, conversion_deck, operating_point,  # noqa: E402
+                          run, trim_search)
 
 
 def main():
@@ -45,25 +47,30 @@ def main():
     print(f"trim_tap = {trim}")
     print(f"eq_code_27c = {predicted:.3f}")
 
-    # the settled conversion at 27 C on the typical corner runs the kit-cell control and gives the power
-    kit_room = corner == "tt"
-    jobs = {"room": (27, False, kit_room)}
+    jobs = {"room": (27, False)}
     if not args.one:
-        jobs |= {"cold": (0, False, False), "hot": (100, False, False), "first": (27, True, False)}
-    with ThreadPoolExecutor(len(jobs)) as pool:
+        jobs |= {"cold": (0, False), "hot": (100, False), "first": (27, True)}
+    with ThreadPoolExecutor(len(jobs) + 1) as pool:
+        control = pool.submit(run, folder / "control", control_deck()) if corner == "tt" else None
         points = {name: pool.submit(operating_point, folder, temp, trim, not wake)
-                  for name, (temp, wake, _) in jobs.items()}
+                  for name, (temp, wake) in jobs.items()}
         futures = {name: pool.submit(run, folder / f"convert_{name}",
-                                     conversion_deck(temp, trim, vvp, points[name].result(), wake, kit), [vvp])
-                   for name, (temp, wake, kit) in jobs.items()}
+                                     conversion_deck(temp, trim, vvp, points[name].result(), wake), [vvp])
+                   for name, (temp, wake) in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
+        control_log = control.result() if control else None
 
     codes = {name: code_of(logs[name], vdd) for name in jobs}
     for name, code in codes.items():
         print(f"code_{name} = {code}")
-    if kit_room:
-        supply, = measure.need(measure.values(logs["room"]), "supply")
-        print(f"power_uw = {measure.power_uw(supply, vdd):.3f}")
+    for name, log in logs.items():
+        print(f"# convert_{name}: {measure.run_cost(log)}")
+    if control_log:
+        analog, = measure.need(measure.values(logs["room"]), "supply")
+        logic, = measure.need(measure.values(control_log), "supply")
+        print(f"analog_uw = {measure.power_uw(analog, vdd):.3f}")
+        print(f"control_uw = {measure.power_uw(logic, vdd):.3f}")
+        print(f"power_uw = {measure.power_uw(analog, vdd) + measure.power_uw(logic, vdd):.3f}")
     if args.one:
         count = predicted + m_prime
         print(f"# {codes['room']} reads {measure.temperature_from_code(codes['room'], count, m_prime):.1f} C on the "

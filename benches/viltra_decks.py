@@ -32,16 +32,16 @@ LAUNCH_NS = 100.0
 # is larger than the whole charge of a fine cell's ramp, so it switched the
 # truncation-error control off for the small nodes: the step grew across fast
 # edges until Newton failed and the run stopped with "timestep too small". A
-# launch keeps its equivalent code within 0.2 LSB of a launch at a 0.25 ns
+# launch keeps its equivalent code within 0.1 LSB of a launch at a 0.25 ns
 # largest step with 1e-17, and a conversion, whose codes are whole numbers,
-# takes 1e-16 for fewer steps.
+# takes 1e-16 for a fifth fewer iterations.
 LAUNCH_OPTIONS = "chgtol=1e-17 klu"
 CONVERSION_OPTIONS = "chgtol=1e-16 klu"
 REFERENCE_OPTIONS = "chgtol=1e-18 klu"
 
 # Largest time step. Without it ngspice takes the print step, 1 ns, as the
 # largest step, and the quiet parts of a run cost as much as the edges.
-MAX_STEP_NS = 50
+MAX_STEP_NS = 20
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
 RUN_LIMIT_S = 40 * 60
@@ -310,55 +310,69 @@ def equivalent(log):
     return measure.equivalent_code(SELECTED_TAP, tau, (check - clk1) * 1e9, period), tau
 
 
-def conversion_deck(temp, trim, vvp, point, first_after_wake=False, kit_control=False):
+def conversion_deck(temp, trim, vvp, point, first_after_wake=False):
     """RST_N released after the first rising CLK edge; START held early, so the conversion follows READY.
-
-    RST_N is low from the start, so Icarus sees no falling edge of it, and the
-    first rising CLK edge is what resets the control's flip-flops. START rises
-    after PD falls, because PD clears a START that rose during PD.
 
     A settled run holds PD low from the start, so it starts from the operating
     point of the running macro. A wake run starts from the operating point in
     PD, as after a long power-down, and releases PD just after a rising CLK
-    edge, the latest point for the wait. With kit_control the control is the
-    synthesized kit-cell netlist, and the run also gives the mean supply current
-    over the steps of the conversion. Back to back, a conversion takes 18
-    periods, two of them with the line idle, so that mean is the higher figure.
+    edge, the latest point for the wait. RST_N is low from the start, so Icarus
+    sees no falling edge of it, and the first rising CLK edge is what resets the
+    control's flip-flops. START rises after PD falls, because PD clears a START
+    that rose during PD. The run also gives the mean supply current of the
+    analog half over the steps of the conversion. Back to back, a conversion
+    takes 18 periods, two of them with the line idle, so that mean is the
+    higher figure.
     """
     first_rise_ns = 500.0
     wake_ns = first_rise_ns + 2 * PERIOD_NS + 50.0 if first_after_wake else 0.0
-    stop_ns = wake_ns + first_rise_ns + 28 * PERIOD_NS
+    stop_ns = wake_ns + first_rise_ns + 25.3 * PERIOD_NS
     vdd = corner_vdd()
-    code = " ".join(CODE_BITS)
     outputs = CODE_BITS + ["DONE", "READY"]
     levels = {"CLK": False, "EN": not first_after_wake, "LAUNCH": False, "PRE": False, "RST_N": False,
               "PD": first_after_wake, "START": False, **trim_levels(trim), **select_levels(0),
               **{name: False for name in outputs}}
     driven = ["CLK", "RST_N", "PD", "START", *trim_levels(trim)]
-    if kit_control:
-        macro = (f'.include "{ROOT}/cells/viltra_top.spice"\n'
-                 f"XTOP vdd 0 CLK RST_N PD START TRIM0 TRIM1 TRIM2 {code} DONE READY viltra_top\n")
-        launch = "v(xtop.launch)"
-    else:
-        macro = ANALOG + cosim_control(vvp)
-        launch = "v(LAUNCH)"
     lines = [f"* viltra conversion at {temp} C{' after wake' if first_after_wake else ''}", header(temp),
-             netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', macro,
+             netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG, cosim_control(vvp),
              clock(first_rise_ns), step_input("RST_N", first_rise_ns + 200.0, True),
              step_input("PD", wake_ns, False) if first_after_wake else level("PD", False),
-             step_input("START", wake_ns + first_rise_ns + 700.0, True), trim_inputs(trim), loads(outputs), f".options {CONVERSION_OPTIONS}\n",
-             idle_nodesets(point, vdd, levels, driven=driven, loaded=outputs,
-                           macro="xtop.xanalog" if kit_control else "xanalog"),
+             step_input("START", wake_ns + first_rise_ns + 700.0, True), trim_inputs(trim), loads(outputs),
+             f".options {CONVERSION_OPTIONS}\n", idle_nodesets(point, vdd, levels, driven=driven, loaded=outputs),
              ".control\n",
              "* XSPICE bridges would cut trtol from 7 to 1 and double the time steps\n", "set xtrtol=7\n",
-             "save " + " ".join(f"v({node})" for node in outputs) + f" {launch} i(Vdd)\n",
+             "save " + " ".join(f"v({node})" for node in outputs) + " v(LAUNCH) i(Vdd)\n",
              f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
-             f"meas tran first_launch when {launch}={vdd / 2} rise=1\n",
+             f"meas tran first_launch when v(LAUNCH)={vdd / 2} rise=1\n",
              f"meas tran done_at when v(DONE)={vdd / 2} rise=1\n",
              "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n"]
     lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
     lines += ["rusage all\n", ".endc\n.end\n"]
     return "".join(lines)
+
+
+def control_deck():
+    """The control alone as kit cells behind its header, through one conversion.
+
+    DEC alternates from step to step in place of the comparator. The mean
+    supply current over the steps of the conversion is the control's share of
+    the active power, which the co-simulated conversions leave out.
+    """
+    first_rise_ns = 500.0
+    stop_ns = first_rise_ns + 25.3 * PERIOD_NS
+    outputs = ["EN", "LAUNCH", "PRE", *SEL_BITS, *SEG_BITS, *CODE_BITS, "DONE", "READY"]
+    vdd = corner_vdd()
+    return "".join([
+        "* viltra control as kit cells", header(27), netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
+        f"XCTRL CLK RST_N PD START DEC {' '.join(outputs)} vdd 0 viltra_ctrl\n",
+        clock(first_rise_ns), step_input("RST_N", first_rise_ns + 200.0, True), level("PD", False),
+        step_input("START", first_rise_ns + 700.0, True),
+        driven("DEC", f"pulse(0 {{vdd}} 0 1n 1n {2 * PERIOD_NS}n {4 * PERIOD_NS}n)"), loads(outputs),
+        f".options {CONVERSION_OPTIONS}\n", ".control\n", "save i(Vdd) v(LAUNCH) v(DONE)\n",
+        f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
+        f"meas tran first_launch when v(LAUNCH)={vdd / 2} rise=1\n",
+        f"meas tran done_at when v(DONE)={vdd / 2} rise=1\n",
+        "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n", "rusage all\n", ".endc\n.end\n"])
 
 
 def code_of(log, vdd):

@@ -32,13 +32,21 @@ A 64-cell line with ideal bias took 11 s for 400 ns at `reltol=1e-4` and 3.7 s a
 
 ### 2.2 Whole-macro transient
 
-The operating point of the whole analog half (bias, lines, MUX, comparator, PD switch and interface cells, about 3,800 MOSFETs) did not converge within ten minutes at tt, with or without a `.nodeset` on VBP and VBPC, so the command benches start every run from a supply ramp with `uic`. From the ramp, the launch of the trim search stops with "timestep too small" between 3.79 and 3.87 µs, with the error reported on a kit buffer's internal node or on CLKI, both resting at a rail. A dump of every node up to the stop shows the time step at its 5 ns limit until then, and the stop where the coarse line's output starts to fall into the first fine cell.
+The launch of the trim search stopped with "timestep too small" at any largest step of 1 ns or more. A deck of the coarse line and 32 fine cells with ideal bias showed the stop in 16 CPU-seconds, and with `trtol=1000` it still stopped, so the truncation-error control was not what cut the step. The cause is `chgtol`. Its default of 1e-14 C is larger than the whole charge of a fine cell's ramp (about 11 fF at 0.6 V), so the charge tolerance swamped the truncation-error estimate of every small node, and the step grew across fast edges until Newton failed there. PSP has no voltage limiting, so the failed iterate was far off, and after it Newton failed at every smaller step too. With `chgtol=1e-17` the small deck runs at any largest step, and its coarse and fine delays agree within 0.1 ns with a run at a 0.1 ns largest step.
 
-The stop stayed with the MUX and comparator removed, with the PD switch removed, with decoupling on the switched rails, with the clock held, with `rshunt` of 1 TΩ or 1 GΩ, with `gmin=1e-10`, `itl4=100`, `trtol=3`, `abstol=1e-13`, `chgtol=1e-15` alone, `reltol=2e-3`, and with the largest time step at 1 ns. The trapezoidal method and `reltol=2e-3` stop already during the ramp. Only `abstol=1e-11 vntol=1e-5 chgtol=1e-15` together carried the launch through, in 22 CPU-minutes, and gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C. `reltol=1e-4` had not finished after 25 minutes. The quiet settling before the launch alone takes 7,143 iterations at about 46 ms each.
+The same setting changes what the old runs measured. At 1e-14 the step was set by the largest step alone, so the coarse line came out 12 ns short with 5 ns steps, and the one-code difference between a launch from the supply ramp and one from an operating point was integration error. With `chgtol=1e-17` the two starts give equivalent codes of 93.26 and 93.27 at tt, 27 °C (first launch of the present lines, runs by hand, schematic).
 
-The `ratio` bench, which holds the bias and both lines from an operating point with the `.nodeset`, passes the same edge from the coarse line into the fine line without trouble. With the MUX, set to code 83 by tie cells, and the comparator added to that bench, its operating point fails (gmin and source stepping, then the transient operating point), so the unselected tree nodes of the MUX, which see only off gates, are the first suspect for the operating point. The cause is not found yet, so no conversion has run, and the rows that rest on conversions and launches stand in the pending list. Each launch is stopped after 17 minutes so that CI's time stays bounded.
+### 2.3 Operating point of the macro
 
-### 2.3 Header turn-on
+The operating point of the whole macro failed with every node at nan after the first Newton step. Nodes without a starting guess begin at 0 V, and PSP, without voltage limiting, returns nan where that first step throws a device. With a `.nodeset` on every node of the analog half, of the bench's driven inputs and of the kit cells' inner nodes, the operating point converges directly in a few seconds. The guess comes from the idle logic levels of the lines, the tree and the comparator, and from an operating point of the bias core and one idle fine cell alone (`idle_nodesets` and `bias_deck` in the bench code), in PD as well as running.
+
+In the co-simulated runs the bridges hold the control's outputs at their undefined level through the operating point, because Icarus starts only with the transient. EN was then low while every guess said the macro was running, and the operating point failed again. EN is now a kit inverter on PD in those decks, as it is on the always-on supply of the macro itself, and the other outputs are low in reset anyway. RST_N is low from the start, so Icarus sees no falling edge of it. The first rising clock edge resets the control, and RST_N is released after it.
+
+### 2.4 Time step of the long runs
+
+With `tran 1n` and no largest step, ngspice takes the print step, 1 ns, as the largest step, so the quiet parts of a launch cost 50 steps in every 50 ns, 44 % of all its steps. The largest step is now 50 ns. The XSPICE bridges of the co-simulated control make ngspice cut `trtol` from 7 to 1, which doubles the steps of a conversion. `set xtrtol=7` keeps the default. KLU takes 27 ms per Newton iteration against 38 ms with the default solver on the launch deck.
+
+### 2.5 Header turn-on
 
 The transient of the control behind its header stopped with "timestep too small" 2.6 ns after the PD release at tt and at ss, while VDDC charged through the header. With `reltol=1e-4` it runs through the release and a whole conversion at tt, ss and ff.
 

@@ -6,20 +6,19 @@
 transient, so this is an estimate. The current of one replica cell source, fed
 from the bias core with the lines as its gate load, is taken through .noise from
 1 kHz to 10 MHz and averaged over one line traversal. It is referred to degrees
-through the count and code gain of launches at this corner, in place of the
-model. The replica's own source noise counts in full, although the cells of a
-traversal average theirs."""
+through the count of the trim search's chosen tap and the code gain of the
+first-order curve X = N27 R(27 C)/R(T) - M' with the kit's rhigh coefficients,
+in place of the model. The replica's own source noise counts in full, although
+the cells of a traversal average theirs."""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (KIT_CELLS, PERIOD_NS, SELECTED_TAP, equivalent, header, launch_deck,  # noqa: E402
-                          operating_point, run, trim_inputs, trim_search)
+from viltra_decks import KIT_CELLS, header, run, trim_inputs, trim_search  # noqa: E402
 
 TRAVERSAL_S = 1e-6
 SENSE_GAIN = 1e6
@@ -60,26 +59,15 @@ def spectrum(path):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, _, _, tau, _, _ = trim_search(folder)
+    trim, _, predicted, _, m_prime, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
-
-    points = {"cold": 0, "hot": 100}
-
-    def launch(name, temp):
-        point = operating_point(folder, temp, trim)
-        return run(folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, point))
-
-    with ThreadPoolExecutor(len(points) + 1) as pool:
-        futures = {name: pool.submit(launch, name, temp) for name, temp in points.items()}
-        noise = pool.submit(run, folder / "noise", noise_deck(trim))
-        codes = {name: equivalent(future.result())[0] for name, future in futures.items()}
-        log = noise.result()
+    log = run(folder / "noise", noise_deck(trim))
 
     current, = measure.need(measure.values(log), "i(vsense)")
     frequencies, densities = spectrum(folder / "noise" / "spectrum.txt")
     relative = measure.averaged_noise_rms(frequencies, densities, TRAVERSAL_S) / (abs(current) * SENSE_GAIN)
-    gain = measure.code_gain(codes["cold"], codes["hot"])
-    count = PERIOD_NS / tau
+    count = predicted + m_prime
+    gain = measure.first_order_gain(count)
     print(f"cell_current_ua = {abs(current) * 1e6:.4f}")
     print(f"current_noise_rel = {relative:.4e}")
     print(f"count_27c = {count:.2f}")

@@ -2,8 +2,11 @@
 # ==============================================================================
 # supply.py  Supply sensitivity from equivalent codes at 27 C
 # ==============================================================================
-"""Equivalent codes from single launches at 1.08, 1.20 and 1.32 V and 27 C, and
-the code gain from launches at 0 and 100 C, after the trim search."""
+"""Equivalent codes from single launches at 1.08, 1.20 and 1.32 V and 27 C after
+the trim search. The code gain that turns LSB into degrees is that of the
+first-order curve X = N27 R(27 C)/R(T) - M' at 27 C, with the kit's rhigh
+coefficients and N27 of the chosen tap from the trim search's launch (a model
+figure on a schematic count)."""
 
 import os
 import sys
@@ -20,10 +23,10 @@ SUPPLIES = (1.08, 1.20, 1.32)
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, *_ = trim_search(folder)
+    trim, _, predicted, _, m_prime, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
 
-    points = {f"vdd{vdd:.2f}": (27, vdd) for vdd in SUPPLIES} | {"cold": (0, 1.2), "hot": (100, 1.2)}
+    points = {f"vdd{vdd:.2f}": (27, vdd) for vdd in SUPPLIES}
 
     def launch(name, temp, vdd):
         point = operating_point(folder, temp, trim, vdd=vdd)
@@ -35,7 +38,7 @@ def main():
 
     for name, code in codes.items():
         print(f"eq_code_{name.replace('.', 'p')} = {code:.3f}")
-    gain = measure.code_gain(codes["cold"], codes["hot"])
+    gain = measure.first_order_gain(predicted + m_prime)
     sensitivity = measure.supply_sensitivity({vdd: codes[f"vdd{vdd:.2f}"] for vdd in SUPPLIES}, gain)
     print(f"gain_lsb_per_c = {gain:.4f}")
     print(f"sensitivity_c_per_mv = {sensitivity:.5f}")

@@ -136,14 +136,6 @@ def nearest_tap(equivalent_codes, target):
     return min(sorted(equivalent_codes), key=lambda tap: abs(equivalent_codes[tap] - target))
 
 
-def code_gain(code_cold, code_hot):
-    """LSB per degree over the 0 to 100 C span, from equivalent codes."""
-    gain = (code_hot - code_cold) / SPAN_C
-    if gain <= 0:
-        raise MeasureError(f"the code falls from {code_cold:.2f} at 0 C to {code_hot:.2f} at 100 C")
-    return gain
-
-
 def supply_sensitivity(codes_by_vdd, gain_lsb_per_c):
     """The steepest change of the code per mV between neighbouring supplies, in degrees per mV."""
     if len(codes_by_vdd) < 2:
@@ -205,6 +197,13 @@ def nominal_code(temp_c, count_room, m_prime):
     """X(T) = N27 R(27 C) / R(T) - M', the first-order curve of the code."""
     delta = temp_c - ROOM_C
     return count_room / (1 + RHIGH_TC1 * delta + RHIGH_TC2 * delta ** 2) - m_prime
+
+
+def first_order_gain(count_room):
+    """LSB per degree at 27 C on the first-order curve, -N27 TC1."""
+    if count_room <= 0:
+        raise MeasureError("the count at 27 C must be positive")
+    return -count_room * RHIGH_TC1
 
 
 def temperature_from_code(code, count_room, m_prime):

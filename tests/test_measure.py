@@ -130,12 +130,6 @@ def test_nearest_tap_both_orders():
 
 # supply
 
-def test_code_gain_known_answer_and_sign():
-    assert measure.code_gain(47.0, 194.0) == pytest.approx(1.47)
-    with pytest.raises(measure.MeasureError):
-        measure.code_gain(194.0, 47.0)
-
-
 def test_supply_sensitivity_picks_the_steeper_segment_in_both_orders():
     # 0.6 LSB over 120 mV below nominal, 1.2 LSB above, gain 1.47 LSB/C
     codes = {1.08: 82.4, 1.2: 83.0, 1.32: 84.2}
@@ -236,3 +230,16 @@ def test_bias_point_fails_without_the_bias_lines():
         decks.bias_point(BIAS_PRINT.replace("vbpc = 3.9934390978e-01\n", ""))
     with pytest.raises(measure.MeasureError):
         decks.bias_point("vbp = 6.33e-01\nvbpc = nan\nxcell.switch = 0.76\n")
+
+
+def test_first_order_gain_known_answer():
+    # N27 = 600 on rhigh's -2300 ppm/K gives 1.38 LSB per degree
+    assert measure.first_order_gain(600) == pytest.approx(1.38)
+    assert measure.first_order_gain(300) == pytest.approx(0.69)
+
+
+def test_first_order_gain_rejects_a_count_at_or_below_zero():
+    with pytest.raises(measure.MeasureError):
+        measure.first_order_gain(0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_order_gain(-600)

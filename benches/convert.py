@@ -40,7 +40,8 @@ def main():
     vvp = build_control(folder)
     started = time.time()
 
-    trim, measured, predicted, tau, m_prime, _ = trim_search(folder)
+    trim, measured, predicted, tau, m_prime, launch_cost = trim_search(folder)
+    print(f"# launch_trim: {launch_cost}")
     print(f"eq_code_middle_tap = {measured:.3f}")
     print(f"tau_ns = {tau:.4f}")
     print(f"m_prime = {m_prime:.2f}")

@@ -18,7 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import KIT_CELLS, header, run, trim_inputs, trim_search  # noqa: E402
+from viltra_decks import KIT_CELLS, header, operating_point, run, trim_inputs, trim_search  # noqa: E402
 
 TRAVERSAL_S = 1e-6
 SENSE_GAIN = 1e6
@@ -26,11 +26,29 @@ TAPS = " ".join(f"T{tap}" for tap in range(256))
 SEGMENTS = " ".join(["flush"] * 15)
 
 
-def noise_deck(trim):
+def nodesets(point, vdd):
+    """The bias deck's operating point and the idle lines as a starting guess.
+
+    Without it the operating point of .noise failed in gmin and source stepping.
+    """
+    high = f"{vdd:.4g}"
+    guess = {name: f"{value:.6g}" for name, value in point.items() if name != "switch"}
+    for line, count in (("xfine", 256), ("xcoarse", 8)):
+        for cell in range(count):
+            guess |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": "0",
+                      f"{line}.xcell{cell}.switch": f"{point['switch']:.6g}"}
+    guess |= {f"xfine.chain{cell}": high for cell in range(256)} | {f"t{tap}": high for tap in range(256)}
+    guess |= {f"xcoarse.stage{cell}": high for cell in range(7)} | {"co": high}
+    names = sorted(guess)
+    return "".join(".nodeset " + " ".join(f"v({name})={guess[name]}" for name in names[start:start + 8]) + "\n"
+                   for start in range(0, len(names), 8))
+
+
+def noise_deck(trim, point):
     return "".join([
         "* viltra noise of the cell current\n", header(27),
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n', f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
-        ".options sparse\n", ".nodeset v(vbp)={vdd-0.56} v(vbpc)={vdd-0.8}\n",
+        ".options sparse\n", nodesets(point, float(os.environ["SIGNOFF_VDD"])),
         "XTEN en vbench 0 sg13g2_tiehi\nXTIN linein vbench 0 sg13g2_tiehi\n",
         "XTFL flush vbench 0 sg13g2_tiehi\n", trim_inputs(trim),
         "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
@@ -42,8 +60,10 @@ def noise_deck(trim):
         "XREPC drain vbpc mid vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
         "VSENSE drain half 0\nVHALF half 0 {vdd/2}\n",
         "HSENSE sense 0 VSENSE 1e6\n",
-        ".control\n", "op\n", "print i(VSENSE)\n",
-        "noise v(sense) Vdd dec 20 1k 10meg\n", "setplot noise1\n",
+        "* .noise needs an input source with an AC value; only the output noise is read\n",
+        "VAC acin 0 dc 0 ac 1\n",
+        ".control\n", "op\n", "let cell_current = i(VSENSE)\n", "print cell_current\n",
+        "noise v(sense) VAC dec 20 1k 10meg\n", "setplot noise1\n",
         "wrdata spectrum.txt onoise_spectrum\n", ".endc\n.end\n"])
 
 
@@ -61,9 +81,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     trim, _, predicted, _, m_prime, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
-    log = run(folder / "noise", noise_deck(trim))
+    log = run(folder / "noise", noise_deck(trim, operating_point(folder, 27, trim)))
 
-    current, = measure.need(measure.values(log), "i(vsense)")
+    current, = measure.need(measure.values(log), "cell_current")
     frequencies, densities = spectrum(folder / "noise" / "spectrum.txt")
     relative = measure.averaged_noise_rms(frequencies, densities, TRAVERSAL_S) / (abs(current) * SENSE_GAIN)
     count = predicted + m_prime

@@ -33,8 +33,8 @@ it, and stands in ``signoff/pending`` until then.
        100 °C, over the 1 µA standby limit.
      - high
      - VBP and VBPC pulled to VDD in PD, a footer under the pull-downs, a
-       header over the output inverters, MUX and SAFF, and about 36 flip-flops
-       in the control.
+       header over the output inverters, MUX and SAFF, and the control's
+       sequencer behind a header of its own with isolated outputs (finding 14).
      - ``standby`` row, whole macro with the control as kit cells, clock held
        low and high
    * - 3
@@ -107,6 +107,71 @@ it, and stands in ``signoff/pending`` until then.
        release may go either way.
      - logic bench: START during PD and still high at release; a held START
        dropped by PD during a conversion
+
+   * - 13
+     - No conversion ran: the launch stopped with "timestep too small" at any
+       largest step of 1 ns or more, and at 0.5 ns a conversion would have
+       cost about 90 CPU-minutes.
+     - high
+     - ``chgtol`` of 1e-16 to 1e-17 C instead of the default 1e-14, which had
+       switched the truncation-error control off for every small node; starts
+       from an operating point seeded on every node; KLU; a 20 ns largest
+       step; ``xtrtol=7`` against the XSPICE cut of ``trtol``. In the design,
+       a flush of every cell at once, a line that stops one segment past the
+       selected tap, eight coarse cells instead of 32 and no duplicated select
+       buffers. A conversion still costs about three times its 15 CPU-minute
+       budget (``signoff/pending``, ``sim_budget``).
+     - ``make bench`` figures in the README; the ``convert`` bench at every
+       corner
+   * - 14
+     - The macro drew 2.34 µA in PD at ff, 100 °C, 2.00 µA of it in the
+       control's kit cells.
+     - high
+     - The control's sequencer behind its own PMOS header, its outputs held by
+       isolation gates on the always-on supply, CODE cleared in PD; the flush
+       devices return to the footed VSSL.
+     - ``standby`` row, clock held low and high
+   * - 15
+     - The fine cell's PMOS load is under 5 % of its ramp capacitance, which is
+       mostly the output NMOS gate, so τ moves by about −0.2 per volt of VDD.
+     - high
+     - The keeper on the switch node removes the cascode's dead time, the part
+       of the offset that came from the switch node. The load that dominates
+       the ramp is not built yet.
+     - ``supply`` row (pending); not yet covered by a C–V bench, which the step
+       that closes the corners adds
+   * - 16
+     - The mirror master has no replica of the cell's series switch, and the
+       cascode-bias NMOS are short, so the margins at ss and ff are under 50 mV.
+     - medium
+     - Not built yet: a switch replica in the master and cascode-bias legs,
+       longer cascode-bias NMOS and a lower unit overdrive.
+     - not yet covered: margins of the ``wake`` bench at ss and ff and the
+       crossings run (``headroom``, ``crossings`` pending)
+   * - 17
+     - In PD VDDL collapsed, the cells saw their inputs low and the ramps
+       floated at 0.70 to 0.84 V, so the line had to flush itself at the PD
+       release while the bias settled.
+     - medium
+     - A flush device in every cell ties its ramp to VSSL while the line is
+       idle and in PD, and a keeper holds each switch node at the cascode's
+       level while the bias runs.
+     - ``first_code`` row: the first conversion after the wake wait at every
+       corner, started from the operating point in PD
+   * - 18
+     - The divider draws 67.5 nA at ss, 0 °C and V_REF settles in 1.08 µs
+       there; its PD switches carry the whole divider current.
+     - medium
+     - Not built yet: a wider stack and switches sized for a drop under 0.1 %
+       of V_REF.
+     - not yet covered: the ``wake`` bench's V_REF settling at ss and the
+       crossings run
+   * - 19
+     - The start-up detector leg draws 193 to 341 nA whenever the macro is
+       enabled.
+     - low
+     - Not built yet: a longer pull-up or a leg that turns itself off.
+     - not yet covered: the ``startup`` bench's settled leg current
 
 2 Findings rejected
 ===================

@@ -92,7 +92,23 @@ The MUX loads a tap by 0.8 to 38 fF depending on the low bits of the trial code,
 
 ### 4.5 Operating point of the lines
 
-The ratio bench's operating point failed at ff and 100 °C with both gmin and source stepping, and the whole macro's operating point did not converge within minutes at any corner. The ratio bench keeps a `.nodeset` on VBP and VBPC, and the command benches start every run from a supply ramp instead of an operating point.
+The ratio bench's operating point failed at ff and 100 °C with both gmin and source stepping, and the whole macro's operating point did not converge within minutes at any corner. The ratio bench keeps a `.nodeset` on VBP and VBPC. The command benches seed every node instead (section 2.3).
+
+### 4.6 Flush wave
+
+LAUNCH's falling edge flushed the line as a fast wave, cell after cell, and a deck of the coarse line and 32 fine cells spent 1,537 time steps on it against 1,722 on the slow edge itself (ideal bias, tt, run by hand). A flush NMOS in every cell, on a FLUSH line that is the inverse of LAUNCH, now clears every ramp at once, and the same deck spends 143 steps on the flush. The device also ties each ramp to VSSL while the line is idle and in PD, where the ramps had floated at 0.70 to 0.84 V. To VSS instead of VSSL it left two off PMOS between VDD and ground in every cell in PD, 0.24 µA of the standby current at ff, 100 °C (copies of the `standby` deck, schematic).
+
+### 4.7 Cells past the selected tap
+
+The slow edge went on through all 256 fine cells in every step, although only the cells up to the selected tap set the decision. The last cell of each 16-cell segment now has a NAND output stage that passes the edge only while the next segment is enabled, and the control enables the segments up to the trial code's own (SEG, a thermometer of SEL[7:4]). A conversion to code 93 then crosses 816 fine cells instead of 2,048. The NAND's series NMOS is 2u/0.13u beside the 0.9u/0.9u input device, so the trip point and the ramp load stay those of the plain cell. SEG leaves the control through isolation gates like its other outputs, which cost 0.13 µA of the standby current.
+
+### 4.8 Switch-node keeper
+
+With the switch off, the switch node was held by leakage alone, about 0.53 V at tt and still moving 3 µs after a change, and the cascode's channel had to form again at every launch (section 4.2). A 0.15u/8u PMOS on VBP now feeds about 1 % of the unit current into the switch node, so the cascode keeps conducting into the held ramp and the switch node idles at its own level, 0.76 V at tt. On the 32-cell deck it shortened τ by 7 %, which is the dead time it removed. It is off in PD with VBP.
+
+### 4.9 Eight coarse cells
+
+Each of the 32 coarse cells cost about 29 time steps of a launch, as many as a fine cell, for a sixteenth of the code. The coarse line is now eight cells of about 60 τ each, whose loads are four times the old ones, and a coarse cell costs about 37 steps. With the keeper and the flush device, τ is 1.711 ns and M' is 491 at tt, 27 °C on the middle trim tap, so N27 is 584 and the equivalent code 93.2 (`convert` bench, trim launch, schematic). The window of M' against the plan's 517 ± 10 is reset with the corners (`coarse_window` in the pending list).
 
 ## 5 MUX and comparator
 

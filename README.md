@@ -17,6 +17,8 @@ The macro is shown below. Every block left of the control is transistors, and th
     RST_N ┼─►  SAR          ◄─ DEC ─┴─ viltra_saff (CK = DLY, D = CLK)
           └─► CODE[7:0], DONE, READY
 
+Two lines of the control reach the lines beside those drawn. FLUSH, the inverse of LAUNCH, clears every cell of both lines at once when a step's launch ends, and SEG[15:1], a thermometer of the trial code's upper four bits, enables the fine line's 16-cell segments up to the selected tap's, so the cells past it never toggle. The control's sequencer sits on its own supply behind a PMOS header, and its outputs leave it through isolation gates on the always-on supply.
+
 ## 2 Results
 
 Every figure below comes from the schematic, with junction areas and estimated wire loads, as judged by `signoff run signoff/viltra.toml`. The blocks and their own benches work at tt, ss and ff. The whole-circuit transient does not run yet: from a supply ramp it stops with "timestep too small" about 0.8 µs into the first launch, and the operating point of the whole macro does not converge (design notes, section 2.2). No conversion has run, so the rows that rest on conversions and launches are not measured and stand in `signoff/pending` with their reasons. One launch of the trim search's deck completed at tt, run by hand outside CI with `abstol=1e-11 vntol=1e-5 chgtol=1e-15` (schematic): it gave τ = 1.687 ns and an equivalent code of 83.9 at 27 °C on the middle trim tap. The `ratio` bench (schematic, tt, real bias) gives τ = 1.648 ns, a coarse-to-fine ratio of 16.38, M' = 529 and N27 = 607.
@@ -99,6 +101,7 @@ The common commands are listed below.
 | Command | Action |
 |---|---|
 | `make convert` | one conversion at 27 °C, typical corner, with its code |
+| `make bench` | one launch and one conversion at tt, side by side, with the CPU seconds, time steps and Newton iterations of each |
 | `make logic` | the control's testbench on the RTL and on the synthesized gates |
 | `make blocks` | the block benches that no row names (resistors, ratio, mux, saff) at every corner; `signoff run` runs only the benches of its rows |
 | `make test` | everything that CI runs: build, Python tests, `signoff run` on each configuration in `signoff/` |

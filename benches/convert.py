@@ -12,6 +12,13 @@ On the typical corner the active power is the supply current of the analog
 half in the settled conversion at 27 C plus that of the control as kit cells
 through one conversion of its own, since a whole conversion with the control
 as kit cells would cost half as much again.
+
+The conversions run at the typical corner only. A conversion costs about an
+hour of CPU, and the four of one corner beside the typical corner's do not fit
+in CI's time on this machine (design notes, section 2.6). At ss and ff the
+bench runs the trim launch, prints its figures, and then fails, so that every
+row that needs those conversions fails there and stays listed in
+signoff/pending.
 """
 
 import argparse
@@ -26,6 +33,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import viltra_measure as measure  # noqa: E402
 from viltra_decks import (build_control, code_of, control_deck, conversion_deck, operating_point,  # noqa: E402
                           run, trim_search)
+
+
+CONVERSION_CORNERS = ("tt",)
 
 
 def main():
@@ -47,6 +57,11 @@ def main():
     print(f"m_prime = {m_prime:.2f}")
     print(f"trim_tap = {trim}")
     print(f"eq_code_27c = {predicted:.3f}")
+
+    if corner not in CONVERSION_CORNERS:
+        print(f"convert: no conversions at {corner or 'this corner'}: they run at "
+              f"{', '.join(CONVERSION_CORNERS)} only (design notes, section 2.6)", file=sys.stderr)
+        sys.exit(1)
 
     jobs = {"room": (27, False)}
     if not args.one:

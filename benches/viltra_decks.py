@@ -31,12 +31,16 @@ LAUNCH_NS = 100.0
 # Transient settings of the whole-circuit runs. The default chgtol of 1e-14 C
 # is larger than the whole charge of a fine cell's ramp, so it switched the
 # truncation-error control off for the small nodes: the step grew across fast
-# edges until Newton failed and the run stopped with "timestep too small". A
-# launch keeps its equivalent code within 0.1 LSB of a launch at a 0.25 ns
-# largest step with 1e-17, and a conversion, whose codes are whole numbers,
-# takes 1e-16 for a fifth fewer iterations.
+# edges until Newton failed and the run stopped with "timestep too small".
+# Against a launch at a 0.25 ns largest step and 1e-18, the equivalent code at
+# tt, 27 C comes out 0.19 LSB low with 1e-17 and 0.06 LSB low with 1e-16, both
+# at the 20 ns largest step below (design notes, section 2.4). At 1e-16 the
+# conversions stopped with "timestep too small" at a coarse-to-fine handoff or a
+# flush in every corner (design notes, section 2.7), so they take 1e-17 as the
+# launches do. The control alone as kit cells runs through at 1e-16.
 LAUNCH_OPTIONS = "chgtol=1e-17 klu"
-CONVERSION_OPTIONS = "chgtol=1e-16 klu"
+CONVERSION_OPTIONS = "chgtol=1e-17 klu"
+CONTROL_OPTIONS = "chgtol=1e-16 klu"
 REFERENCE_OPTIONS = "chgtol=1e-18 klu"
 
 # Largest time step. Without it ngspice takes the print step, 1 ns, as the
@@ -368,7 +372,7 @@ def control_deck():
         clock(first_rise_ns), step_input("RST_N", first_rise_ns + 200.0, True), level("PD", False),
         step_input("START", first_rise_ns + 700.0, True),
         driven("DEC", f"pulse(0 {{vdd}} 0 1n 1n {2 * PERIOD_NS}n {4 * PERIOD_NS}n)"), loads(outputs),
-        f".options {CONVERSION_OPTIONS}\n", ".control\n", "save i(Vdd) v(LAUNCH) v(DONE)\n",
+        f".options {CONTROL_OPTIONS}\n", ".control\n", "save i(Vdd) v(LAUNCH) v(DONE)\n",
         f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
         f"meas tran first_launch when v(LAUNCH)={vdd / 2} rise=1\n",
         f"meas tran done_at when v(DONE)={vdd / 2} rise=1\n",

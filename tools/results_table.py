@@ -6,6 +6,7 @@
 values.csv and table.md that `signoff run` leaves in build/signoff/viltra/spec."""
 
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -42,8 +43,10 @@ def table(limits, rows_csv, run_name):
     found = {}
     for record in rows_csv:
         corner = record["where"].split()[0]
-        found.setdefault(record["row"], {}).setdefault(corner, []).append(
-            (float(record["value"]), record["netlist"]))
+        value = float(record["value"])
+        if not math.isfinite(value):
+            raise ValueError(f"results_table: row {record['row']} at {record['where']} has no finite value")
+        found.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
     lines = [f"| Row | Limit | {' | '.join(CORNERS)} | Status | Netlist |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in limits["spec"]:

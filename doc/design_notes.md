@@ -44,11 +44,21 @@ In the co-simulated runs the bridges hold the control's outputs at their undefin
 
 ### 2.4 Time step of the long runs
 
-With `tran 1n` and no largest step, ngspice takes the print step, 1 ns, as the largest step, so the quiet parts of a launch cost 50 steps in every 50 ns, 44 % of all its steps. The largest step is now 50 ns. The XSPICE bridges of the co-simulated control make ngspice cut `trtol` from 7 to 1, which doubles the steps of a conversion. `set xtrtol=7` keeps the default. KLU takes 27 ms per Newton iteration against 38 ms with the default solver on the launch deck.
+With `tran 1n` and no largest step, ngspice takes the print step, 1 ns, as the largest step, so the quiet parts of a launch cost 50 steps in every 50 ns, 44 % of all its steps. The largest step is now 20 ns. At 50 ns a launch at `chgtol=1e-16` gave an equivalent code 0.75 LSB above a reference launch at a 0.25 ns step and `chgtol=1e-18` (93.40), and at `1e-17` 0.20 LSB below it. At 20 ns they give 93.34 at `1e-16` (0.06 LSB below, 12,688 iterations) and 93.22 at `1e-17` (0.19 LSB below, 15,552 iterations), both within the 0.2 LSB that the benches' settings must keep (tt, 27 °C, middle trim tap, runs by hand, schematic). The conversions take `1e-16`; the launches keep `1e-17`, which was the closer of the two on the earlier lines of 32 coarse cells (0.07 against 0.13 LSB below). The XSPICE bridges of the co-simulated control make ngspice cut `trtol` from 7 to 1, which doubles the steps of a conversion. `set xtrtol=7` keeps the default. KLU takes 27 ms per Newton iteration against 38 ms with the default solver on the launch deck.
 
 ### 2.5 Header turn-on
 
 The transient of the control behind its header stopped with "timestep too small" 2.6 ns after the PD release at tt and at ss, while VDDC charged through the header. With `reltol=1e-4` it runs through the release and a whole conversion at tt, ss and ff.
+
+### 2.6 Simulation cost
+
+The architecture budgets a conversion at 15 CPU-minutes and a launch at 2, at tt. Three attempts are recorded below, and none reached it.
+
+1. Numerics (sections 2.2 to 2.4): `chgtol=1e-17`, a start from the operating point, KLU and a 20 ns largest step. The trim launch went from 1,603 CPU-s (first cut, supply-ramp start, 0.5 ns largest step, run by hand) to 414 CPU-s, 3,320 accepted steps and 15,552 Newton iterations (`convert` bench, tt, schematic).
+2. Design (sections 4.6 to 4.9): a flush of every cell at once, the segment stop, eight coarse cells instead of 32, the switch-node keeper, and the MUX's select inputs driven straight from the control. A conversion to code 93 crosses 816 fine cells instead of 2,048, and the flush costs one edge instead of a wave. CONVERSION_FIGURES
+3. Looser tolerances, in copies of the trim launch's deck at `chgtol=1e-17` (tt, run by hand): `reltol=2e-3`, `abstol=1e-10` and `method=trap` each stop with "timestep too small" at 0.93 µs, where the coarse line hands the edge to the fine line, and `vntol=1e-5` changes nothing (15,371 iterations against 15,552).
+
+Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the row stays open as `sim_budget`.
 
 ## 3 Bias core
 

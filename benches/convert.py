@@ -19,6 +19,12 @@ in CI's time on this machine (design notes, section 2.6). At ss and ff the
 bench runs the trim launch, prints its figures, and then fails, so that every
 row that needs those conversions fails there and stays listed in
 signoff/pending.
+
+The conversion at 100 C is left out at tt too. Its steps cross about 200 fine
+cells each against 92 at 27 C, and it did not finish within the bench's
+115-minute limit (design notes, section 2.6). Without its code the codes can be judged
+neither for validity nor for resolution, so those two figures are not printed
+and their rows stay listed in signoff/pending.
 """
 
 import argparse
@@ -65,7 +71,7 @@ def main():
 
     jobs = {"room": (27, False)}
     if not args.one:
-        jobs |= {"cold": (0, False), "hot": (100, False), "first": (27, True)}
+        jobs |= {"cold": (0, False), "first": (27, True)}
     with ThreadPoolExecutor(len(jobs) + 1) as pool:
         control = pool.submit(run, folder / "control", control_deck()) if corner == "tt" else None
         points = {name: pool.submit(operating_point, folder, temp, trim, not wake)
@@ -93,9 +99,7 @@ def main():
               "first-order curve X = N27 R(27 C)/R(T) - M' of this run's launch")
         return
 
-    valid = measure.is_valid(codes["cold"], codes["room"], codes["hot"])
-    print(f"valid = {int(valid)}")
-    print(f"resolution_c_per_lsb = {measure.resolution(codes['cold'], codes['hot']):.4f}")
+    print("# no conversion at 100 C, so neither valid nor resolution_c_per_lsb (design notes, section 2.6)")
     print(f"first_code_error_lsb = {measure.first_code_error(codes['first'], codes['room'])}")
     print(f"# wall_s = {time.time() - started:.0f}")
 

@@ -119,10 +119,14 @@ it, and stands in ``signoff/pending`` until then.
        step; ``xtrtol=7`` against the XSPICE cut of ``trtol``. In the design,
        a flush of every cell at once, a line that stops one segment past the
        selected tap, eight coarse cells instead of 32 and no duplicated select
-       buffers. A conversion still costs about three times its 15 CPU-minute
-       budget (``signoff/pending``, ``sim_budget``).
-     - ``make bench`` figures in the README; the ``convert`` bench at every
-       corner
+       buffers. At 1e-16 the conversions still stopped at a coarse-to-fine
+       handoff or a flush, so they take 1e-17 as the launches do. A
+       conversion still costs about three times its 15 CPU-minute budget, and
+       only the typical corner's conversions fit in CI (``signoff/pending``:
+       ``sim_budget``, ``conversion_stop``, and the ``function``,
+       ``resolution`` and ``first_code`` rows at ss and ff).
+     - ``make bench`` figures in the README; the ``convert`` bench at tt;
+       not yet covered at ss and ff
    * - 14
      - The macro drew 2.34 µA in PD at ff, 100 °C, 2.00 µA of it in the
        control's kit cells.
@@ -155,9 +159,12 @@ it, and stands in ``signoff/pending`` until then.
      - medium
      - A flush device in every cell ties its ramp to VSSL while the line is
        idle and in PD, and a keeper holds each switch node at the cascode's
-       level while the bias runs.
-     - ``first_code`` row: the first conversion after the wake wait at every
-       corner, started from the operating point in PD
+       level while the bias runs. The trim decoder and the tap string still
+       float in PD, and at ss, 27 °C the operating point in PD is singular;
+       a decoder on the always-on supply is not built yet.
+     - ``first_code`` row at tt: the first conversion after the wake wait,
+       started from the operating point in PD; not yet covered at ss and ff
+       (``trim_decoder_pd`` and the ``first_code`` row in the pending list)
    * - 18
      - The divider draws 67.5 nA at ss, 0 °C and V_REF settles in 1.08 µs
        there; its PD switches carry the whole divider current.

@@ -55,10 +55,16 @@ The transient of the control behind its header stopped with "timestep too small"
 The architecture budgets a conversion at 15 CPU-minutes and a launch at 2, at tt. Three attempts are recorded below, and none reached it.
 
 1. Numerics (sections 2.2 to 2.4): `chgtol=1e-17`, a start from the operating point, KLU and a 20 ns largest step. The trim launch went from 1,603 CPU-s (first cut, supply-ramp start, 0.5 ns largest step, run by hand) to 414 CPU-s, 3,320 accepted steps and 15,552 Newton iterations (`convert` bench, tt, schematic).
-2. Design (sections 4.6 to 4.9): a flush of every cell at once, the segment stop, eight coarse cells instead of 32, the switch-node keeper, and the MUX's select inputs driven straight from the control. A conversion to code 93 crosses 816 fine cells instead of 2,048, and the flush costs one edge instead of a wave. CONVERSION_FIGURES
+2. Design (sections 4.6 to 4.9): a flush of every cell at once, the segment stop, eight coarse cells instead of 32, the switch-node keeper, and the MUX's select inputs driven straight from the control. A conversion to code 93 crosses 816 fine cells instead of 2,048, and the flush costs one edge instead of a wave. With the conversions at `chgtol=1e-17` (section 2.7), a conversion at tt in CI took 3,855 CPU-s at 0 °C (code 65; 29,589 accepted steps, 137,256 iterations) and 4,028 CPU-s at 27 °C (code 92; 31,451 steps, 145,472 iterations), and the wake run, two periods longer, 4,189 CPU-s, each beside three others on the machine. The conversion at 100 °C, whose steps cross about 200 fine cells against 92 at 27 °C, did not finish within the convert bench's 115-minute limit; at about 150 iterations a fine cell crossed it would need about two CPU-hours. `make bench` gave 441 CPU-s for the launch (3,320 steps, 15,552 iterations) and 3,846 CPU-s for the conversion (the same 31,451 steps), run beside CI's conversions.
 3. Looser tolerances, in copies of the trim launch's deck at `chgtol=1e-17` (tt, run by hand): `reltol=2e-3`, `abstol=1e-10` and `method=trap` each stop with "timestep too small" at 0.93 µs, where the coarse line hands the edge to the fine line, and `vntol=1e-5` changes nothing (15,371 iterations against 15,552).
 
-Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the row stays open as `sim_budget`.
+Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. So CI runs conversions at tt only, at 0 and 27 °C and after a wake, and leaves out the conversion at 100 °C and those of ss and ff, whose rows stay in the pending list.
+
+### 2.7 Conversions at chgtol 1e-16
+
+In a run of `.ci/run` on a clean clone (8 cores, schematic), every conversion at `chgtol=1e-16` that ended before it was stopped had stopped with "timestep too small": at tt the runs at 0 and 100 °C, at ss those at 0 and 27 °C, at ff the run at 100 °C, the wake run, and the run at 27 °C after four steps. Each stop fell where the coarse line hands the edge to the fine line, 0.82 to 0.87 µs after a launch, or at the flush that ends a launch. A copy of the trim launch's deck at `chgtol=1e-15` stops at the same handoff (run by hand, tt): its trace shows a last accepted step of 6.7 ns across the start of the coarse line's output edge, after which no step down to 2.5e-20 s converged. Two kit inverters between the coarse and the fine line left the stop where it was (0.93 µs), and `rshunt` of 1e10 or 1e12 Ω did not remove it. No launch at `1e-17` has stopped (the trim launches at tt, ss and ff, and the supply and noise launches), so the conversions now take `1e-17` too, for about a fifth more iterations. Only the conversions that CI runs show that this setting carries them through; why no smaller step recovers after the first failure is not known.
+
+At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The design answer is a decoder on the always-on supply whose outputs are held low in PD (design review, finding 17), which is not built yet (`trim_decoder_pd` in the pending list).
 
 ## 3 Bias core
 

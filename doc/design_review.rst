@@ -121,7 +121,7 @@ it, and stands in ``signoff/pending`` until then.
        selected tap, eight coarse cells instead of 32 and no duplicated select
        buffers. At 1e-16 the conversions still stopped at a coarse-to-fine
        handoff or a flush, so they take 1e-17 as the launches do. A
-       conversion still costs about three times its 15 CPU-minute budget, and
+       conversion still costs about four times its 15 CPU-minute budget, and
        only the typical corner's conversions fit in CI (``signoff/pending``:
        ``sim_budget``, ``conversion_stop``, and the ``function``,
        ``resolution`` and ``first_code`` rows at ss and ff).

@@ -92,14 +92,14 @@ In PD the control's sequencer sits on its own supply behind a PMOS header, and i
 
 ## 3 Run time
 
-`make bench` runs one launch of the trim search and one settled conversion at 27 °C (tt, middle trim tap, control in d_cosim) side by side and prints the CPU seconds, accepted and rejected time steps and Newton iterations of each. On 2026-12-23, beside a CI run's conversions on the same 8-core machine, it gave:
+`make bench` runs one launch of the trim search and one settled conversion at 27 °C (tt, middle trim tap, control in d_cosim) side by side and prints the CPU seconds, accepted and rejected time steps and Newton iterations of each. On 2026-12-23, beside a CI run's conversions on the same 8-core machine, it gave the figures below (schematic; the conversion's iteration count is printed as 1.4547e+05, and the identical deck of that CI run's `convert` bench gives 145,472):
 
 | Run | CPU-s | Accepted steps | Rejected steps | Newton iterations |
 |---|---|---|---|---|
 | Launch | 441 | 3,320 | 1,372 | 15,552 |
 | Conversion | 3,846 | 31,451 | 12,665 | 145,472 |
 
-The architecture budgets 120 CPU-s for a launch and 900 for a conversion, so both stand about four times over (`sim_budget` in the pending list; design notes, section 2.6, with the three attempts so far). CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s beside about a dozen.
+The architecture budgets 120 CPU-s for a launch and 900 for a conversion, so both stand about four times over (`sim_budget` in the pending list; design notes, section 2.6, with the three attempts so far). CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs (run by hand) and 612 CPU-s beside about a dozen (an earlier run of `.ci/run`), schematic.
 
 The run of `.ci/run` on a clean clone with an empty HOME that made the table of section 2 took 3,978 s, 66 minutes, on 8 cores (2026-12-23). The longest part is the `convert` bench at tt, 3,961 s: its trim launch (392 CPU-s), then the conversions at 0 and 27 °C (3,165 and 3,391 CPU-s), the wake run (3,551 CPU-s) and the control's own conversion side by side. The run before it, which still held the conversion at 100 °C, took 6,917 s, 115 minutes, until the bench's limit stopped that conversion. The conversion at 100 °C and those of ss and ff are left out (section 2).
 

@@ -28,12 +28,11 @@ Rtrim2 0    trim2 1k
 Xdiv   vdd  0    en   vref viltra_divider
 Xota   vdd  0    vbp  vref inn  gate viltra_ota
 Xpass  vbp  gate top  0    sg13_lv_nmos w=40u l=2u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-Xres   vddt 0    top  trim0 trim1 trim2 viltra_rtrim
+Xres   vdd  0    enb  top  trim0 trim1 trim2 viltra_rtrim
 Xmir   vdd  0    en   vbp  vbp  vbpc viltra_mirror
 
 Xinv   enb  en   vdd  0    sg13g2_inv_1
 Xgoff  gate enb  0    0    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xhead  vddt enb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 Xsup   sense enb  vdd  vdd  sg13_lv_pmos w=0.15u l=20u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xsdet  sense top  0    0    sg13_lv_nmos w=2u    l=1u   ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u

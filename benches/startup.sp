@@ -49,9 +49,9 @@ Vcellb routb vmb 0
 * Expected string current, a copy of the string held at each core's VREF
 * ------------------------------------------------------------------------------
 Erefa  reftopa 0 xduta.vref 0 1
-Xrefa  vdda 0 reftopa t0a t1a t2a viltra_rtrim
+Xrefa  vdda 0 0 reftopa t0a t1a t2a viltra_rtrim
 Erefb  reftopb 0 xdutb.vref 0 1
-Xrefb  vddb 0 reftopb t0b t1b t2b viltra_rtrim
+Xrefb  vddb 0 0 reftopb t0b t1b t2b viltra_rtrim
 
 .save i(Vcella) i(Vcellb) i(Erefa) i(Erefb) v(xduta.top) v(xdutb.top)
 

@@ -8,15 +8,14 @@
 Xdiv   VDD  VSS  EN   VREF viltra_divider
 Xota   VDD  VSS  VBP  VREF TOP  GATE viltra_ota
 Xpass  VBP  GATE TOP  VSS  sg13_lv_nmos w=40u l=2u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-Xres   VDDT VSS  TOP  TRIM0 TRIM1 TRIM2 viltra_rtrim
+Xres   VDD  VSS  ENB  TOP  TRIM0 TRIM1 TRIM2 viltra_rtrim
 Xmir   VDD  VSS  EN   VBP  VBP  VBPC viltra_mirror
 
 * power down
-* The trim decoder sits on a gated supply, so in power-down every tap switch is off
-* and the string floats. The long pass device leaks about 1 uA at ff 100 C otherwise.
+* Every tap switch is held off in PD, where the long pass device would leak about
+* 1 uA at ff, 100 C through the selected tap.
 Xinv   ENB  EN   VDD  VSS  sg13g2_inv_1
 Xgoff  GATE ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xhead  VDDT ENB  VDD  VDD  sg13_lv_pmos w=0.5u l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * start-up, senses the resistor top
 * SENSE stays high until TOP passes about 0.2 V, well under VREF at every corner.

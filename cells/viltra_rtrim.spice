@@ -2,7 +2,7 @@
 * viltra_rtrim.spice  Tap-trimmed rhigh string with 3-to-8 decoder
 * ==============================================================================
 
-.subckt viltra_rtrim VDD VSS TOP TRIM0 TRIM1 TRIM2
+.subckt viltra_rtrim VDD VSS ENB TOP TRIM0 TRIM1 TRIM2
 
 * string, main segment then 9.3 % steps
 * The main segment is short by the 300 ohm of an on switch, which every tap adds.
@@ -15,18 +15,48 @@ Xseg5  T4   T5   VSS  rhigh w=1u l=3.26u b=0
 Xseg6  T5   T6   VSS  rhigh w=1u l=3.57u b=0
 Xseg7  T6   T7   VSS  rhigh w=1u l=3.91u b=0
 
+* decoder supply
+* On VDD the kit cells would leak a few hundred nA at ff, 100 C. The decoder runs from
+* VDDT behind a header instead, and VDDT is pulled to VSS in PD.
+Xhead  VDDT ENB  VDD  VDD  sg13_lv_pmos w=0.5u  l=0.5u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+Xtoff  VDDT ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * decoder
-Xi0    TB0  TRIM0 VDD VSS sg13g2_inv_1
-Xi1    TB1  TRIM1 VDD VSS sg13g2_inv_1
-Xi2    TB2  TRIM2 VDD VSS sg13g2_inv_1
-Xdec0  S0   TRIM0 TRIM1 TRIM2 VDD VSS sg13g2_nor3_1
-Xdec1  S1   TB0   TRIM1 TRIM2 VDD VSS sg13g2_nor3_1
-Xdec2  S2   TRIM0 TB1   TRIM2 VDD VSS sg13g2_nor3_1
-Xdec3  S3   TB0   TB1   TRIM2 VDD VSS sg13g2_nor3_1
-Xdec4  S4   TRIM0 TRIM1 TB2   VDD VSS sg13g2_nor3_1
-Xdec5  S5   TB0   TRIM1 TB2   VDD VSS sg13g2_nor3_1
-Xdec6  S6   TRIM0 TB1   TB2   VDD VSS sg13g2_nor3_1
-Xdec7  S7   TB0   TB1   TB2   VDD VSS sg13g2_nor3_1
+* Both polarities of the code come from inverters on VDDT, and every NOR3 input is low
+* in PD. With the TRIM pins on the NOR3s, a PMOS stack node between two high inputs
+* floated at 0.25 V at ss, 27 C.
+Xi0    TB0  TRIM0 VDDT VSS sg13g2_inv_1
+Xi1    TB1  TRIM1 VDDT VSS sg13g2_inv_1
+Xi2    TB2  TRIM2 VDDT VSS sg13g2_inv_1
+Xb0    TT0  TB0   VDDT VSS sg13g2_inv_1
+Xb1    TT1  TB1   VDDT VSS sg13g2_inv_1
+Xb2    TT2  TB2   VDDT VSS sg13g2_inv_1
+Xdec0  S0   TT0   TT1   TT2   VDDT VSS sg13g2_nor3_1
+Xdec1  S1   TB0   TT1   TT2   VDDT VSS sg13g2_nor3_1
+Xdec2  S2   TT0   TB1   TT2   VDDT VSS sg13g2_nor3_1
+Xdec3  S3   TB0   TB1   TT2   VDDT VSS sg13g2_nor3_1
+Xdec4  S4   TT0   TT1   TB2   VDDT VSS sg13g2_nor3_1
+Xdec5  S5   TB0   TT1   TB2   VDDT VSS sg13g2_nor3_1
+Xdec6  S6   TT0   TB1   TB2   VDDT VSS sg13g2_nor3_1
+Xdec7  S7   TB0   TB1   TB2   VDDT VSS sg13g2_nor3_1
+
+* PD pull-downs, code lines and tap switch gates
+* Minimum size, because their gates sit at VDD in PD and gate leakage grows with area.
+* At l=0.5u nine of them drew 5 nA more at ff, 100 C.
+Xoffb0 TB0  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoffb1 TB1  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoffb2 TB2  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xofft0 TT0  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xofft1 TT1  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xofft2 TT2  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff0  S0   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff1  S1   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff2  S2   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff3  S3   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff4  S4   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff5  S5   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff6  S6   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xoff7  S7   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * tap switches
 Xsw0   T0   S0   VSS  VSS  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -120,7 +120,9 @@ it, and stands in ``signoff/pending`` until then.
        a flush of every cell at once, a line that stops one segment past the
        selected tap, eight coarse cells instead of 32 and no duplicated select
        buffers. At 1e-16 the conversions still stopped at a coarse-to-fine
-       handoff or a flush, so they take 1e-17 as the launches do. A
+       handoff or a flush, so they take 1e-17 as the launches do. The
+       likely cause, read in the ngspice sources, is that OSDI devices
+       restart from the failed Newton iterate after a failed time point. A
        conversion still costs about four times its 15 CPU-minute budget, and
        only the typical corner's conversions fit in CI (``signoff/pending``:
        ``sim_budget``, ``conversion_stop``, and the ``function``,
@@ -159,12 +161,13 @@ it, and stands in ``signoff/pending`` until then.
      - medium
      - A flush device in every cell ties its ramp to VSSL while the line is
        idle and in PD, and a keeper holds each switch node at the cascode's
-       level while the bias runs. The trim decoder and the tap string still
-       float in PD, and at ss, 27 °C the operating point in PD is singular;
-       a decoder on the always-on supply is not built yet.
-     - ``first_code`` row at tt: the first conversion after the wake wait,
-       started from the operating point in PD; not yet covered at ss and ff
-       (``trim_decoder_pd`` and the ``first_code`` row in the pending list)
+       level while the bias runs. The trim decoder's rail, code lines and
+       tap switch gates are pulled low in PD. VDDL and VSSL still float in
+       PD, and at ss, 27 °C the operating point in PD is singular.
+     - ``standby`` and ``wake`` benches for the decoder; the operating point
+       of the macro in PD, run by hand at tt, ss and ff; not yet covered at
+       ss, and no wake run in CI (``pd_rails`` and the ``first_code`` row in
+       the pending list)
    * - 18
      - The divider draws 67.5 nA at ss, 0 °C and V_REF settles in 1.08 µs
        there; its PD switches carry the whole divider current.

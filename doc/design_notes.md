@@ -58,13 +58,15 @@ The architecture budgets a conversion at 15 CPU-minutes and a launch at 2, at tt
 2. Design (sections 4.6 to 4.9): a flush of every cell at once, the segment stop, eight coarse cells instead of 32, the switch-node keeper, and the MUX's select inputs driven straight from the control. A conversion to code 93 crosses 816 fine cells instead of 2,048, and the flush costs one edge instead of a wave. With the conversions at `chgtol=1e-17` (section 2.7), a conversion at tt in CI took 3,855 CPU-s at 0 °C (code 65; 29,589 accepted steps, 137,256 iterations) and 4,028 CPU-s at 27 °C (code 92; 31,451 steps, 145,472 iterations), and the wake run, two periods longer, 4,189 CPU-s, each beside three others on the machine. The conversion at 100 °C, whose steps cross about 200 fine cells against 92 at 27 °C, did not finish within the convert bench's 115-minute limit; at about 150 iterations a fine cell crossed it would need about two CPU-hours. `make bench` gave 441 CPU-s for the launch (3,320 steps, 15,552 iterations) and 3,846 CPU-s for the conversion (the same 31,451 steps), run beside CI's conversions.
 3. Looser tolerances, in copies of the trim launch's deck at `chgtol=1e-17` (tt, run by hand): `reltol=2e-3`, `abstol=1e-10` and `method=trap` each stop with "timestep too small" at 0.93 µs, where the coarse line hands the edge to the fine line, and `vntol=1e-5` changes nothing (15,371 iterations against 15,552).
 
-Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. So CI runs conversions at tt only, at 0 and 27 °C and after a wake, and leaves out the conversion at 100 °C and those of ss and ff, whose rows stay in the pending list.
+Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. On a chain of 64 fine cells with ideal bias (tt, 27 °C, `chgtol=1e-17`, run by hand), the cells' tap inverters account for about a third of that: without them the traversal took 1,351 accepted steps and 7,112 iterations against 1,777 and 8,955, and 17.3 CPU-s against 27.5, since their fast edges on small nodes set the step as much as the chain's own. Taps of 0.26 µm length instead of 0.13 µm gave 8,024 iterations but a 7.7 % longer τ. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. So CI runs conversions at tt only, at 0, 27 and 100 °C. The one at 100 °C, the longest, starts on the middle trim tap beside the trim launch and is kept only if the search picks that tap, which it does at tt. Beside the wake run it had not finished within a 115-minute limit, so the wake run is left out, and the limit of a run is now 160 minutes. The conversions of ss and ff and the wake run stay in the pending list with their rows.
 
 ### 2.7 Conversions at chgtol 1e-16
 
 In a run of `.ci/run` on a clean clone (8 cores, schematic), every conversion at `chgtol=1e-16` that ended before it was stopped had stopped with "timestep too small": at tt the runs at 0 and 100 °C, at ss those at 0 and 27 °C, at ff the run at 100 °C, the wake run, and the run at 27 °C after four steps. Each stop fell where the coarse line hands the edge to the fine line, 0.82 to 0.87 µs after a launch, or at the flush that ends a launch. A copy of the trim launch's deck at `chgtol=1e-15` stops at the same handoff (run by hand, tt): its trace shows a last accepted step of 6.7 ns across the start of the coarse line's output edge, after which no step down to 2.5e-20 s converged. Two kit inverters between the coarse and the fine line left the stop where it was (0.93 µs), and `rshunt` of 1e10 or 1e12 Ω did not remove it. No launch at `1e-17` has stopped (the trim launches at tt, ss and ff, and the supply and noise launches), so the conversions now take `1e-17` too, for about a fifth more iterations. Only the conversions that CI runs show that this setting carries them through; why no smaller step recovers after the first failure is not known.
 
-At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The design answer is a decoder on the always-on supply whose outputs are held low in PD (design review, finding 17), which is not built yet (`trim_decoder_pd` in the pending list).
+The public ngspice sources show why no smaller step recovers (read, not confirmed by a run). The OSDI interface, through which the kit's PSP model runs, evaluates every device at the last Newton iterate, also in the first iteration of a new time point, where the built-in models extrapolate their terminal voltages from the accepted time points instead. After a failed Newton solve the transient loop cuts the step by eight but leaves that failed iterate in place, so every retry starts from the same point whatever its step, and PSP, without voltage limiting, gives no usable linearization there. A run therefore either never fails a time point or stops at its first failure, and the only cure within the product's decks is a step control tight enough that the first failure never comes. A larger `trtol` is no way round it: at `trtol=10` and `1e-17` the trim launch took 14 % fewer iterations (13,378) but gave 93.83, 0.43 LSB above the reference, and at `trtol=14` it stopped at the handoff (copies of the launch deck, tt, run by hand, schematic).
+
+At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The decoder now holds every node low in PD, and the operating point still fails, now at nodes of the lines. Section 3.6 shows that the lines, not the decoder, decide it.
 
 ## 3 Bias core
 
@@ -74,7 +76,7 @@ With a 0.13 µm input pair the OTA gain was 14 and the pair's drain left saturat
 
 ### 3.2 Power-down leakage of the core
 
-The core drew 0.5 µA in PD at tt, 100 °C and about 1 µA at ff, 100 °C. The long pass NMOS has a threshold near zero when hot and leaked from the VBP pull-up through the selected tap, and the trim decoder's kit cells leaked a few hundred nA. The decoder now sits on a gated supply, so the string floats in PD, the divider switch is a stack of two, and the floating nodes are held by short NMOS. The core draws 41 nA at ff, 100 °C (`wake` bench).
+The core drew 0.5 µA in PD at tt, 100 °C and about 1 µA at ff, 100 °C. The long pass NMOS has a threshold near zero when hot and leaked from the VBP pull-up through the selected tap, and the trim decoder's kit cells leaked a few hundred nA. The decoder now sits on a gated supply that is pulled to ground in PD (section 3.6), the divider switch is a stack of two, and the floating nodes are held by short NMOS. The core draws 41 nA at ff, 100 °C (`wake` bench).
 
 ### 3.3 Start-up kick on VBP
 
@@ -87,6 +89,23 @@ Without the start-up leg the PD-release case stays at zero current (ratio 2e-6 o
 ### 3.5 Headroom at ss and k
 
 At ss, 1.08 V, 0 °C the mirror master drain keeps 33 mV and the cell unit source about 0 mV against their Vdsat, under the 50 mV rule, and the master cascode has −49 mV at ff, 100 °C. The plan's fallback of k = 1/4 was tried on paper and rejected: a divider of four diode-connected PMOS changes its current by a factor of about 490 between ss, 0 °C and ff, 100 °C, so with the 10 µA ceiling at ff it would draw about 20 nA at ss and could not settle V_REF in 1 µs. Three devices change by about 70. The margins stay open and are listed in the pending list under the crossings.
+
+### 3.6 Trim decoder in PD
+
+The decoder of the trim string runs from its own rail (VDDT) behind a PMOS header. In PD an NMOS pulls VDDT to VSS, and minimum NMOS on ENB hold both polarities of the code and all eight tap switch gates low. The string is then off, and the PD state no longer depends on the trim code. Both polarities come from inverters on VDDT, so no NOR3 input is high in PD. The earlier decoder left its rail and the switch gates floating. At tt, 0 °C on code 7 the selected switch gate sat at 0.28 V in PD and the string passed 7 nA.
+
+The candidates below were compared at ff, 1.32 V, 100 °C (`wake` bench, PD current of the core).
+
+| Decoder | Core in PD | Note |
+|---|---|---|
+| Floating rail (before) | 40.8 nA | switch gates held by leakage |
+| Rail and switch gates pulled low, TRIM pins on the NOR3s | 40.6 nA | a PMOS stack node between two high inputs floated at 0.25 V at ss, 27 °C |
+| Kit inverters and NOR4 on VDD, outputs forced low by ENB | 94.8 nA | over the 50 nA share of the core |
+| Rail, code lines and switch gates pulled low (chosen) | 40.7 nA | |
+
+The string current of every code changes by less than 1e-5, and the bias settling time by less than 1 ns, at a 1 ns largest step and `reltol=1e-4`. The bench's own figure, at a 20 ns largest step, is coarser. At ff, 100 °C the old netlist gives 1.137 µs there and 1.164 µs at a 1 ns step, and header sizes from 0.5u/0.5u to 2u/0.5u moved it over 12 ns.
+
+The operating point of the macro in PD at ss, 27 °C still fails after the change. Shunts of 1e11 Ω on every drain and source of the lines, MUX, SAFF and rail switch (a diagnostic copy of the netlist) let it converge at ss with the new decoder on trim 1, 3, 6 and 7 and with the old one on trim 1, 3 and 7. Shunts on the string alone, on VDDL and VSSL alone, or on the fine cells and MUX without the rail switch do not. VDDL and VSSL both float in PD, and the lines hold the failing nodes. The node named by the solver moves with the netlist (`xres.xdec2.net2` before, a fine ramp or a string node now), and the decoder was only where the pivot failed.
 
 ## 4 Delay lines
 

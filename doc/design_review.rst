@@ -124,9 +124,10 @@ it, and stands in ``signoff/pending`` until then.
        likely cause, read in the ngspice sources, is that OSDI devices
        restart from the failed Newton iterate after a failed time point. A
        conversion still costs about four times its 15 CPU-minute budget, and
-       only the typical corner's conversions fit in CI (``signoff/pending``:
-       ``sim_budget``, ``conversion_stop``, and the ``function``,
-       ``resolution`` and ``first_code`` rows at ss and ff).
+       only the typical corner's conversions at 0, 27 and 100 °C fit in CI,
+       without the wake run (``signoff/pending``: ``sim_budget``,
+       ``conversion_stop``, the ``function`` and ``resolution`` rows at ss
+       and ff, and ``first_code``).
      - ``make bench`` figures in the README; the ``convert`` bench at tt;
        not yet covered at ss and ff
    * - 14

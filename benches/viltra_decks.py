@@ -48,7 +48,7 @@ REFERENCE_OPTIONS = "chgtol=1e-18 klu"
 MAX_STEP_NS = 20
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
-RUN_LIMIT_S = 200 * 60
+RUN_LIMIT_S = 110 * 60
 
 TARGET_CODE = 83
 TRIM_TAPS = 8

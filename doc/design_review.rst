@@ -124,10 +124,11 @@ it, and stands in ``signoff/pending`` until then.
        likely cause, read in the ngspice sources, is that OSDI devices
        restart from the failed Newton iterate after a failed time point. A
        conversion still costs about four times its 15 CPU-minute budget, and
-       only the typical corner's conversions at 0, 27 and 100 °C fit in CI,
-       without the wake run (``signoff/pending``: ``sim_budget``,
-       ``conversion_stop``, the ``function`` and ``resolution`` rows at ss
-       and ff, and ``first_code``).
+       only the typical corner's conversions at 0 and 27 °C and the wake run
+       fit in CI; with the one at 100 °C CI took 151 minutes
+       (``signoff/pending``: ``sim_budget``, ``conversion_stop``, the
+       ``function_typical``, ``function`` and ``resolution`` rows, and
+       ``first_code`` at ss and ff).
      - ``make bench`` figures in the README; the ``convert`` bench at tt;
        not yet covered at ss and ff
    * - 14

@@ -9,7 +9,7 @@ BUILD       = build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl netlists logic convert bench blocks pytest signoff test clean
+.PHONY: all ctrl netlists logic convert convert-all bench blocks pytest signoff test clean
 
 all: ctrl netlists
 
@@ -52,7 +52,12 @@ netlists:
 # ------------------------------------------------------------------------------
 
 convert: ctrl
-	VILTRA_PLAN=one signoff sim signoff/viltra.toml convert --corner tt
+	signoff sim signoff/viltra.toml convert --corner tt
+
+# every conversion of the specification at tt: 0, 27 and 100 C and the wake run
+# (about two and a half hours on 8 cores, too long for CI)
+convert-all: ctrl
+	VILTRA_PLAN=all signoff sim signoff/viltra.toml convert --corner tt
 
 # CPU time, steps and iterations of one launch and one conversion at tt
 bench: ctrl

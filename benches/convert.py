@@ -6,25 +6,30 @@
 
 The analog blocks are transistors from $SIGNOFF_NETLIST. In the conversions the
 control runs as its SystemVerilog in Icarus through d_cosim, behind bridges of
-set delay and edge and kit interface cells. The first code after the wake wait
-is compared with the settled conversion at 27 C, which uses the same trim tap.
-On the typical corner the active power is the supply current of the analog
-half in the settled conversion at 27 C plus that of the control as kit cells
-through one conversion of its own, since a whole conversion with the control
-as kit cells would cost half as much again.
+set delay and edge and kit interface cells. On the typical corner the active
+power is the supply current of the analog half in the settled conversion at
+27 C plus that of the control as kit cells through one conversion of its own,
+since a whole conversion with the control as kit cells would cost half as much
+again.
 
-The conversions run at the typical corner only. A conversion costs about an
-hour of CPU, and the four of one corner beside the typical corner's do not fit
-in CI's time on this machine (design notes, section 2.6). At ss and ff the
-bench runs the trim launch, prints its figures, and then fails, so that every
-row that needs those conversions fails there and stays listed in
-signoff/pending.
+Two plans, chosen by VILTRA_PLAN:
 
-The conversion at 100 C is left out at tt too. Its steps cross about 190 fine
-cells each against 92 at 27 C, it costs about 9,000 CPU-s, and a CI run that
-held it took 151 minutes (design notes, section 2.6). Without its code the
-codes can be judged neither for validity nor for resolution, so those two
-figures are not printed and their rows stay listed in signoff/pending.
+- ci (the default): the trim launch and, at tt, the settled conversion at 27 C
+  and the control's own conversion, for the code at 27 C and the active power.
+- all: also the conversions at 0 and 100 C and the run that wakes from PD and
+  converts, for valid, the resolution and the first-code error.
+
+A conversion at 27 C costs about an hour of CPU and one at 100 C about two and
+a half, and CPU time grows with the machine's load. A CI run that held the
+conversions at 0, 27 and 100 C took 151 minutes, and one with those at 0 and
+27 C and the wake run ran past the bench's 115-minute limit, both over CI's
+120-minute bound (design notes, section 2.6). So CI runs the plan ci, and the
+rows that need the other conversions stay listed in signoff/pending with the
+figures of the plan all, run by hand.
+
+The conversions run at the typical corner only. At ss and ff the bench runs the
+trim launch, prints its figures, and then fails, so that every row that needs
+the conversions fails there and stays listed in signoff/pending.
 """
 
 import argparse
@@ -44,11 +49,17 @@ from viltra_decks import (build_control, code_of, control_deck, conversion_deck,
 CONVERSION_CORNERS = ("tt",)
 
 
+# name: (temperature in C, a run that wakes from PD)
+PLANS = {
+    "ci": {"room": (27, False)},
+    "all": {"room": (27, False), "cold": (0, False), "hot": (100, False), "first": (27, True)},
+}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--one", action="store_true", help="one settled conversion at 27 C")
+    parser.add_argument("--plan", choices=PLANS, default=os.environ.get("VILTRA_PLAN", "ci"))
     args = parser.parse_args()
-    args.one = args.one or os.environ.get("VILTRA_PLAN") == "one"
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -69,9 +80,7 @@ def main():
               f"{', '.join(CONVERSION_CORNERS)} only (design notes, section 2.6)", file=sys.stderr)
         sys.exit(1)
 
-    jobs = {"room": (27, False)}
-    if not args.one:
-        jobs |= {"cold": (0, False), "first": (27, True)}
+    jobs = PLANS[args.plan]
     with ThreadPoolExecutor(len(jobs) + 1) as pool:
         control = pool.submit(run, folder / "control", control_deck()) if corner == "tt" else None
         points = {name: pool.submit(operating_point, folder, temp, trim, not wake)
@@ -93,14 +102,17 @@ def main():
         print(f"analog_uw = {measure.power_uw(analog, vdd):.3f}")
         print(f"control_uw = {measure.power_uw(logic, vdd):.3f}")
         print(f"power_uw = {measure.power_uw(analog, vdd) + measure.power_uw(logic, vdd):.3f}")
-    if args.one:
-        count = predicted + m_prime
-        print(f"# {codes['room']} reads {measure.temperature_from_code(codes['room'], count, m_prime):.1f} C on the "
-              "first-order curve X = N27 R(27 C)/R(T) - M' of this run's launch")
-        return
-
-    print("# no conversion at 100 C, so neither valid nor resolution_c_per_lsb (design notes, section 2.6)")
-    print(f"first_code_error_lsb = {measure.first_code_error(codes['first'], codes['room'])}")
+    count = predicted + m_prime
+    print(f"# {codes['room']} reads {measure.temperature_from_code(codes['room'], count, m_prime):.1f} C on the "
+          "first-order curve X = N27 R(27 C)/R(T) - M' of this run's launch")
+    if {"cold", "hot"} <= codes.keys():
+        print(f"valid = {int(measure.is_valid(codes['cold'], codes['room'], codes['hot']))}")
+        print(f"resolution_c_per_lsb = {measure.resolution(codes['cold'], codes['hot']):.4f}")
+    if "first" in codes:
+        print(f"first_code_error_lsb = {measure.first_code_error(codes['first'], codes['room'])}")
+    if args.plan == "ci":
+        print("# plan ci: no conversions at 0 and 100 C and no wake run, so neither valid, resolution_c_per_lsb "
+              "nor first_code_error_lsb (design notes, section 2.6)")
     print(f"# wall_s = {time.time() - started:.0f}")
 
 

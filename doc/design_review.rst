@@ -124,13 +124,15 @@ it, and stands in ``signoff/pending`` until then.
        likely cause, read in the ngspice sources, is that OSDI devices
        restart from the failed Newton iterate after a failed time point. A
        conversion still costs about four times its 15 CPU-minute budget, and
-       only the typical corner's conversions at 0 and 27 °C and the wake run
-       fit in CI; with the one at 100 °C CI took 151 minutes
+       only the typical corner's conversion at 27 °C fits in CI; with the one
+       at 100 °C CI took 151 minutes, and with those at 0 and 27 °C and the
+       wake run one CI run went past the bench's 115-minute limit
        (``signoff/pending``: ``sim_budget``, ``conversion_stop``, the
-       ``function_typical``, ``function`` and ``resolution`` rows, and
-       ``first_code`` at ss and ff).
-     - ``make bench`` figures in the README; the ``convert`` bench at tt;
-       not yet covered at ss and ff
+       ``function_typical``, ``function``, ``resolution`` and
+       ``first_code`` rows).
+     - ``make bench`` figures in the README; the ``convert`` bench at tt
+       (conversion at 27 °C in CI, the others by hand with ``make
+       convert-all``); not yet covered at ss and ff
    * - 14
      - The macro drew 2.34 µA in PD at ff, 100 °C, 2.00 µA of it in the
        control's kit cells.

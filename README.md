@@ -120,7 +120,8 @@ The common commands are listed below.
 
 | Command | Action |
 |---|---|
-| `make convert` | one conversion at 27 °C, typical corner, with its code |
+| `make convert` | the trim launch and one conversion at 27 °C, typical corner, with its code and the active power (the plan that CI runs) |
+| `make convert-all` | also the conversions at 0 and 100 °C and the wake run, typical corner (about two and a half hours on 8 cores, by hand) |
 | `make bench` | one launch and one conversion at tt, side by side, with the CPU seconds, time steps and Newton iterations of each |
 | `make logic` | the control's testbench on the RTL and on the synthesized gates |
 | `make blocks` | the block benches that no row names (resistors, ratio, mux, saff) at every corner; `signoff run` runs only the benches of its rows |

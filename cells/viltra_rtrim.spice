@@ -40,15 +40,11 @@ Xdec5  S5   TB0   TT1   TB2   VDDT VSS sg13g2_nor3_1
 Xdec6  S6   TT0   TB1   TB2   VDDT VSS sg13g2_nor3_1
 Xdec7  S7   TB0   TB1   TB2   VDDT VSS sg13g2_nor3_1
 
-* PD pull-downs, code lines and tap switch gates
+* PD pull-downs of the tap switch gates
 * Minimum size, because their gates sit at VDD in PD and gate leakage grows with area.
-* At l=0.5u nine of them drew 5 nA more at ff, 100 C.
-Xoffb0 TB0  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xoffb1 TB1  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xoffb2 TB2  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xofft0 TT0  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xofft1 TT1  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xofft2 TT2  ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* At l=0.5u nine of them drew 5 nA more at ff, 100 C. The code lines have none: with
+* VDDT at VSS none of them can rise, and pull-downs there as well left every device
+* of the decoder at zero bias, where the macro's PD transient crawled.
 Xoff0  S0   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xoff1  S1   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xoff2  S2   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

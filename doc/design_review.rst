@@ -165,8 +165,8 @@ it, and stands in ``signoff/pending`` until then.
      - medium
      - A flush device in every cell ties its ramp to VSSL while the line is
        idle and in PD, and a keeper holds each switch node at the cascode's
-       level while the bias runs. The trim decoder's rail, code lines and
-       tap switch gates are pulled low in PD. VDDL and VSSL still float in
+       level while the bias runs. The trim decoder's rail and tap switch
+       gates are pulled low in PD. VDDL and VSSL still float in
        PD, and at ss, 27 °C the operating point in PD is singular.
      - ``standby`` and ``wake`` benches for the decoder; the operating point
        of the macro in PD, run by hand at tt, ss and ff; not yet covered at

@@ -92,7 +92,7 @@ At ss, 1.08 V, 0 °C the mirror master drain keeps 33 mV and the cell unit sourc
 
 ### 3.6 Trim decoder in PD
 
-The decoder of the trim string runs from its own rail (VDDT) behind a PMOS header. In PD an NMOS pulls VDDT to VSS, and minimum NMOS on ENB hold both polarities of the code and all eight tap switch gates low. The string is then off, and the PD state no longer depends on the trim code. Both polarities come from inverters on VDDT, so no NOR3 input is high in PD. The earlier decoder left its rail and the switch gates floating. At tt, 0 °C on code 7 the selected switch gate sat at 0.28 V in PD and the string passed 7 nA.
+The decoder of the trim string runs from its own rail (VDDT) behind a PMOS header. In PD an NMOS pulls VDDT to VSS, so both polarities of the code, from inverters on VDDT, stay low, and minimum NMOS on ENB hold all eight tap switch gates low. The string is then off, and the PD state no longer depends on the trim code. Both polarities come from inverters on VDDT, so no NOR3 input is high in PD. The earlier decoder left its rail and the switch gates floating. At tt, 0 °C on code 7 the selected switch gate sat at 0.28 V in PD and the string passed 7 nA.
 
 The candidates below were compared at ff, 1.32 V, 100 °C (`wake` bench, PD current of the core).
 
@@ -101,11 +101,14 @@ The candidates below were compared at ff, 1.32 V, 100 °C (`wake` bench, PD curr
 | Floating rail (before) | 40.8 nA | switch gates held by leakage |
 | Rail and switch gates pulled low, TRIM pins on the NOR3s | 40.6 nA | a PMOS stack node between two high inputs floated at 0.25 V at ss, 27 °C |
 | Kit inverters and NOR4 on VDD, outputs forced low by ENB | 94.8 nA | over the 50 nA share of the core |
-| Rail, code lines and switch gates pulled low (chosen) | 40.7 nA | |
+| Rail, code lines and switch gates pulled low | 40.7 nA | the macro's transient in PD crawled (below) |
+| Rail and switch gates pulled low, code lines from inverters on the rail (chosen) | 40.6 nA | |
 
 The string current of every code changes by less than 1e-5, and the bias settling time by less than 1 ns, at a 1 ns largest step and `reltol=1e-4`. The bench's own figure, at a 20 ns largest step, is coarser. At ff, 100 °C the old netlist gives 1.137 µs there and 1.164 µs at a 1 ns step, and header sizes from 0.5u/0.5u to 2u/0.5u moved it over 12 ns.
 
 The operating point of the macro in PD at ss, 27 °C still fails after the change. Shunts of 1e11 Ω on every drain and source of the lines, MUX, SAFF and rail switch (a diagnostic copy of the netlist) let it converge at ss with the new decoder on trim 1, 3, 6 and 7 and with the old one on trim 1, 3 and 7. Shunts on the string alone, on VDDL and VSSL alone, or on the fine cells and MUX without the rail switch do not. VDDL and VSSL both float in PD, and the lines hold the failing nodes. The node named by the solver moves with the netlist (`xres.xdec2.net2` before, a fine ramp or a string node now), and the decoder was only where the pivot failed.
+
+The pull-downs on the code lines made the macro's transient in PD crawl. With VDDT pulled to VSS and every code line pulled low as well, every device of the decoder sat at zero bias, and a copy of the wake run's deck (tt, run by hand, schematic) had not simulated 100 ns of PD after 10 CPU-minutes, where the decoder before the change took 17 steps and 40 iterations. Without the pull-down of VDDT, or without those of the code lines, it took 20 steps. The wake run of the `convert` bench did not finish within its 110-minute limit (`signoff sim convert --corner tt`, 2026-12-23), and the CI run with that wake run stopped at the bench's limit. The code lines now have no pull-downs: with VDDT at VSS none of them can rise. The first 4 µs of the wake run, through the PD release, then take 1,282 steps and 9,349 iterations, against 802 and 2,709 for the same span of the settled conversion at 27 °C (copies of the decks, tt, run by hand, schematic). The standby current at ff, 100 °C is unchanged at 0.738 µA, and the wake settling time at ss, 0 °C is 2.20 µs (`signoff sim standby --corner ff` and `signoff sim wake`, schematic).
 
 ## 4 Delay lines
 

@@ -21,9 +21,10 @@ Two plans, chosen by VILTRA_PLAN:
 
 A conversion at 27 C costs about an hour of CPU and one at 100 C about two and
 a half, and CPU time grows with the machine's load. A CI run that held the
-conversions at 0, 27 and 100 C took 151 minutes, and one with those at 0 and
-27 C and the wake run ran past the bench's 115-minute limit, both over CI's
-120-minute bound (design notes, section 2.6). So CI runs the plan ci, and the
+conversions at 0, 27 and 100 C took 151 minutes, over CI's 120-minute bound,
+and one with those at 0 and 27 C and the wake run stopped at the bench's
+115-minute limit, where the wake run crawled through PD on an earlier trim
+decoder (design notes, sections 2.6 and 3.6). So CI runs the plan ci, and the
 rows that need the other conversions stay listed in signoff/pending with the
 figures of the plan all, run by hand.
 

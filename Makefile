@@ -54,10 +54,13 @@ netlists:
 convert: ctrl
 	signoff sim signoff/viltra.toml convert --corner tt
 
-# every conversion of the specification at tt: 0, 27 and 100 C and the wake run
-# (about two and a half hours on 8 cores, too long for CI)
+# every conversion of the specification at one corner (CORNER=tt, ss or ff):
+# 0, 27 and 100 C and the wake run. Under signoff a run stops at 110 minutes,
+# and the conversion at 100 C takes about two and a half CPU-hours at tt, so it
+# does not finish here (design notes, section 2.6).
+CORNER ?= tt
 convert-all: ctrl
-	VILTRA_PLAN=all signoff sim signoff/viltra.toml convert --corner tt
+	VILTRA_PLAN=all signoff sim signoff/viltra.toml convert --corner $(CORNER)
 
 # CPU time, steps and iterations of one launch and one conversion at tt
 bench: ctrl

@@ -28,9 +28,13 @@ decoder (design notes, sections 2.6 and 3.6). So CI runs the plan ci, and the
 rows that need the other conversions stay listed in signoff/pending with the
 figures of the plan all, run by hand.
 
-The conversions run at the typical corner only. At ss and ff the bench runs the
-trim launch, prints its figures, and then fails, so that every row that needs
-the conversions fails there and stays listed in signoff/pending.
+In the plan ci the conversions run at the typical corner only: at ss and ff
+the bench runs the trim launch, prints its figures, and then fails, so that
+every row that needs the conversions fails there and stays listed in
+signoff/pending. The plan all converts at every corner. At ss and ff its
+conversions take trtol=1, since with the default 7 those at ss stopped with
+"timestep too small" just after the first flush and the one at ff, 100 C
+after the second (design notes, section 2.7).
 """
 
 import argparse
@@ -47,7 +51,9 @@ from viltra_decks import (build_control, code_of, control_deck, conversion_deck,
                           run, trim_search)
 
 
-CONVERSION_CORNERS = ("tt",)
+# the corners at which each plan converts, and the truncation-error factor there
+CONVERSION_CORNERS = {"ci": ("tt",), "all": ("tt", "ss", "ff")}
+TRTOL = {"tt": 7, "ss": 1, "ff": 1}
 
 
 # name: (temperature in C, a run that wakes from PD)
@@ -76,9 +82,9 @@ def main():
     print(f"trim_tap = {trim}")
     print(f"eq_code_27c = {predicted:.3f}")
 
-    if corner not in CONVERSION_CORNERS:
-        print(f"convert: no conversions at {corner or 'this corner'}: they run at "
-              f"{', '.join(CONVERSION_CORNERS)} only (design notes, section 2.6)", file=sys.stderr)
+    if corner not in CONVERSION_CORNERS[args.plan]:
+        print(f"convert: no conversions at {corner or 'this corner'} in the plan {args.plan}: it converts at "
+              f"{', '.join(CONVERSION_CORNERS[args.plan])} only (design notes, section 2.6)", file=sys.stderr)
         sys.exit(1)
 
     jobs = PLANS[args.plan]
@@ -87,7 +93,8 @@ def main():
         points = {name: pool.submit(operating_point, folder, temp, trim, not wake)
                   for name, (temp, wake) in jobs.items()}
         futures = {name: pool.submit(run, folder / f"convert_{name}",
-                                     conversion_deck(temp, trim, vvp, points[name].result(), wake), [vvp])
+                                     conversion_deck(temp, trim, vvp, points[name].result(), wake,
+                                                     TRTOL[corner]), [vvp])
                    for name, (temp, wake) in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
         control_log = control.result() if control else None

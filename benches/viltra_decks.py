@@ -186,15 +186,17 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
     the bench through a kit inverter, and those in loaded drive one. The lines are idle with every ramp
     cleared, the tree passes the idle level of the taps through its three
     inversions, the comparator is precharged and holds "late", and the bias
-    nodes come from the bias deck. In PD the switched rail is guessed near
-    ground. PSP has no voltage limiting, so a node left at zero can throw the
-    first Newton step far enough for a device to return nan.
+    nodes come from the bias deck. In PD every node on VDDL is low, and VSSL
+    and the ramps are guessed at mid-supply, near the balance of leakages where
+    they float. PSP has no voltage limiting, so a node left at zero can throw
+    the first Newton step far enough for a device to return nan.
     """
     high, low, middle = f"{vdd:.4g}", "0", f"{vdd - 0.5:.4g}"
     level = {name: high if on else low for name, on in levels.items()}
     inverse = {name: low if on else high for name, on in levels.items()}
     enabled = levels["EN"]
-    rail = high if enabled else "0.1"
+    rail = high if enabled else low
+    ramp = low if enabled else f"{vdd / 2:.4g}"
     outer = macro.rpartition(".")[0] + "." if "." in macro else ""
     guess = {f"{'' if name in driven else outer}{name.lower()}": level[name] for name in levels}
     guess |= {f"{name.lower()}_drv": inverse[name] for name in driven}
@@ -212,13 +214,13 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
     # lines
     for line, count in (("xfine", 256), ("xcoarse", 8)):
         for cell in range(count):
-            cells |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": low,
+            cells |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": ramp,
                       f"{line}.xcell{cell}.switch": f"{point['switch']:.6g}" if enabled else high}
     cells |= {f"xfine.chain{cell}": rail for cell in range(256)}
     cells |= {f"t{tap}": rail for tap in range(256)}
     cells |= {f"xcoarse.stage{cell}": rail for cell in range(7)}
     cells |= {f"xfine.xcell{16 * segment - 1}.stop": low for segment in range(1, 16)}
-    cells |= {"co": rail, "vddl": rail, "vssl": low}
+    cells |= {"co": rail, "vddl": rail, "vssl": ramp}
 
     # tree levels 1 to 4 pass the high taps, a rebuffer inverts after levels 4 and 6
     for tree_level in range(1, 8):
@@ -314,7 +316,7 @@ def equivalent(log):
     return measure.equivalent_code(SELECTED_TAP, tau, (check - clk1) * 1e9, period), tau
 
 
-def conversion_deck(temp, trim, vvp, point, first_after_wake=False):
+def conversion_deck(temp, trim, vvp, point, first_after_wake=False, trtol=7):
     """RST_N released after the first rising CLK edge; START held early, so the conversion follows READY.
 
     A settled run holds PD low from the start, so it starts from the operating
@@ -326,7 +328,10 @@ def conversion_deck(temp, trim, vvp, point, first_after_wake=False):
     that rose during PD. The run also gives the mean supply current of the
     analog half over the steps of the conversion. Back to back, a conversion
     takes 18 periods, two of them with the line idle, so that mean is the
-    higher figure.
+    higher figure. trtol is the truncation-error factor: 7 keeps ngspice's
+    default against the cut to 1 that the XSPICE bridges would make, and 1
+    is that cut, which carried a conversion at ss past the flush where one at
+    7 stopped (design notes, section 2.7).
     """
     first_rise_ns = 500.0
     wake_ns = first_rise_ns + 2 * PERIOD_NS + 50.0 if first_after_wake else 0.0
@@ -344,7 +349,7 @@ def conversion_deck(temp, trim, vvp, point, first_after_wake=False):
              step_input("START", wake_ns + first_rise_ns + 700.0, True), trim_inputs(trim), loads(outputs),
              f".options {CONVERSION_OPTIONS}\n", idle_nodesets(point, vdd, levels, driven=driven, loaded=outputs),
              ".control\n",
-             "* XSPICE bridges would cut trtol from 7 to 1 and double the time steps\n", "set xtrtol=7\n",
+             "* XSPICE bridges would cut trtol from 7 to 1 and double the time steps\n", f"set xtrtol={trtol}\n",
              "save " + " ".join(f"v({node})" for node in outputs) + " v(LAUNCH) i(Vdd)\n",
              f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
              f"meas tran first_launch when v(LAUNCH)={vdd / 2} rise=1\n",

@@ -132,7 +132,9 @@ it, and stands in ``signoff/pending`` until then.
        ``first_code`` rows).
      - ``make bench`` figures in the README; the ``convert`` bench at tt
        (conversion at 27 °C in CI, the others by hand with ``make
-       convert-all``); not yet covered at ss and ff
+       convert-all``); by hand at ss and ff, where conversions at ``trtol``
+       7 stopped and those at ss, 0 and 27 °C ran through at ``trtol`` 1
+       (``conversion_stop``)
    * - 14
      - The macro drew 2.34 µA in PD at ff, 100 °C, 2.00 µA of it in the
        control's kit cells.
@@ -166,11 +168,14 @@ it, and stands in ``signoff/pending`` until then.
      - A flush device in every cell ties its ramp to VSSL while the line is
        idle and in PD, and a keeper holds each switch node at the cascode's
        level while the bias runs. The trim decoder's rail and tap switch
-       gates are pulled low in PD. VDDL and VSSL still float in
-       PD, and at ss, 27 °C the operating point in PD is singular.
-     - ``standby`` and ``wake`` benches for the decoder; the operating point
-       of the macro in PD, run by hand at tt, ss and ff; not yet covered at
-       ss, and no wake run in CI (``pd_rails`` and the ``first_code`` row in
+       gates are pulled low in PD, and a weak NMOS holds VDDL near VSS, so
+       every node on VDDL sits near VSS; the operating point in PD, singular
+       at ss, 27 °C before, converges. VSSL and the ramps float at the
+       balance of leakages by choice: held at either rail they would add
+       0.24 to 0.50 µA at ff, 100 °C.
+     - ``standby`` and ``wake`` benches; the operating point of the macro in
+       PD, run by hand at tt, ss and ff; no wake run in CI, and none at ss
+       has run to its end (the ``first_code`` row and ``conversion_stop`` in
        the pending list)
    * - 18
      - The divider draws 67.5 nA at ss, 0 °C and V_REF settles in 1.08 µs

@@ -66,7 +66,9 @@ In a run of `.ci/run` on a clean clone (8 cores, schematic), every conversion at
 
 The public ngspice sources show why no smaller step recovers (read, not confirmed by a run). The OSDI interface, through which the kit's PSP model runs, evaluates every device at the last Newton iterate, also in the first iteration of a new time point, where the built-in models extrapolate their terminal voltages from the accepted time points instead. After a failed Newton solve the transient loop cuts the step by eight but leaves that failed iterate in place, so every retry starts from the same point whatever its step, and PSP, without voltage limiting, gives no usable linearization there. A run therefore either never fails a time point or stops at its first failure, and the only cure within the product's decks is a step control tight enough that the first failure never comes. A larger `trtol` is no way round it: at `trtol=10` and `1e-17` the trim launch took 14 % fewer iterations (13,378) but gave 93.83, 0.43 LSB above the reference, and at `trtol=14` it stopped at the handoff (copies of the launch deck, tt, run by hand, schematic).
 
-At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The decoder now holds every node low in PD, and the operating point still fails, now at nodes of the lines. Section 3.6 shows that the lines, not the decoder, decide it.
+At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The decoder now holds every node low in PD, and the operating point still fails, now at nodes of the lines. Section 3.6 shows that the lines, not the decoder, decide it, and section 3.7 how VDDL is now held in PD, with which the operating point converges.
+
+The conversions at ss and ff were run by hand on 2026-12-24 with the convert bench's decks (schematic, trim taps 1 at ss and 6 at ff as the trim launches chose, `chgtol=1e-17`, `trtol=7`). At ff the conversions at 0 and 27 °C ran through, to codes 41 and 66 (3,219 and 3,983 CPU-s), and the one at 100 °C stopped with "timestep too small" at 13.23 µs, 0.23 µs after the flush of the second step. At ss the ones at 27 and 100 °C stopped at 11.035 and 11.012 µs, just after the flush of the first step at 11.0 µs, and the one at 0 °C at 16.37 µs, within the fourth step, about where its coarse-to-fine handoff should fall (estimated from the line's delay, not traced). In copies of the deck at ss, 27 °C run to 13.5 µs, `chgtol=1e-18`, a largest step of 5 or 2 ns, `rshunt=1e12`, `itl4=100`, the VDDL clamp of section 3.7 and 2 pF on each of VDDL and VSSL all stopped within 1 ns of the same time, so neither the truncation-error control nor the Newton limit nor rail bounce sets it. With `xtrtol=1`, the cut that the XSPICE bridges would make, the same deck ran through both flushes to 13.5 µs, at 2.2 times the CPU time (2,248 s, 20,402 accepted steps). The plan all of the convert bench therefore converts at ss and ff with `trtol=1`, and the plan ci keeps 7 at tt, where no conversion has stopped. With `trtol=1` the whole conversions at ss, 0 and 27 °C ran through, to codes 63 and 89 (6,123 and 7,579 CPU-s, 54,744 and 67,361 accepted steps, 218,959 and 270,208 iterations, run by hand, schematic); the ones at 100 °C at ss and ff were not run with it. The code 89 at 27 °C lies 12.6 codes below the 101.64 that the trim search predicted for tap 1 from its launch on tap 3, where at tt the conversion gives 92 against 93.2 and at ff 66 against 62.3; why is not known yet, and the model should show it. At tt, the wake run on the trim decoder of section 3.6 converted to 92, the same code as the settled conversion at 27 °C, a first-code error of 0 LSB, both before the VDDL clamp of section 3.7 (4,485 CPU-s, 32,291 accepted steps, 149,438 iterations) and with it (4,254 CPU-s, 32,327 steps, 149,221 iterations). At ff, with the clamp and `trtol=7`, the wake run converted to 66 like the settled conversion at 27 °C (3,934 CPU-s).
 
 ## 3 Bias core
 
@@ -106,9 +108,25 @@ The candidates below were compared at ff, 1.32 V, 100 °C (`wake` bench, PD curr
 
 The string current of every code changes by less than 1e-5, and the bias settling time by less than 1 ns, at a 1 ns largest step and `reltol=1e-4`. The bench's own figure, at a 20 ns largest step, is coarser. At ff, 100 °C the old netlist gives 1.137 µs there and 1.164 µs at a 1 ns step, and header sizes from 0.5u/0.5u to 2u/0.5u moved it over 12 ns.
 
-The operating point of the macro in PD at ss, 27 °C still fails after the change. Shunts of 1e11 Ω on every drain and source of the lines, MUX, SAFF and rail switch (a diagnostic copy of the netlist) let it converge at ss with the new decoder on trim 1, 3, 6 and 7 and with the old one on trim 1, 3 and 7. Shunts on the string alone, on VDDL and VSSL alone, or on the fine cells and MUX without the rail switch do not. VDDL and VSSL both float in PD, and the lines hold the failing nodes. The node named by the solver moves with the netlist (`xres.xdec2.net2` before, a fine ramp or a string node now), and the decoder was only where the pivot failed.
+The operating point of the macro in PD at ss, 27 °C still fails after the change. Shunts of 1e11 Ω on every drain and source of the lines, MUX, SAFF and rail switch (a diagnostic copy of the netlist) let it converge at ss with the new decoder on trim 1, 3, 6 and 7 and with the old one on trim 1, 3 and 7. Shunts on the string alone, on VDDL and VSSL alone, or on the fine cells and MUX without the rail switch do not. VDDL and VSSL both float in PD, and the lines hold the failing nodes (section 3.7 holds VDDL). The node named by the solver moves with the netlist (`xres.xdec2.net2` before, a fine ramp or a string node now), and the decoder was only where the pivot failed.
 
 The pull-downs on the code lines made the macro's transient in PD crawl. With VDDT pulled to VSS and every code line pulled low as well, every device of the decoder sat at zero bias, and a copy of the wake run's deck (tt, run by hand, schematic) had not simulated 100 ns of PD after 10 CPU-minutes, where the decoder before the change took 17 steps and 40 iterations. Without the pull-down of VDDT, or without those of the code lines, it took 20 steps. The wake run of the `convert` bench did not finish within its 110-minute limit (`signoff sim convert --corner tt`, 2026-12-23), and the CI run with that wake run stopped at the bench's limit. The code lines now have no pull-downs: with VDDT at VSS none of them can rise. The first 4 µs of the wake run, through the PD release, then take 1,282 steps and 9,349 iterations, against 802 and 2,709 for the same span of the settled conversion at 27 °C (copies of the decks, tt, run by hand, schematic). The standby current at ff, 100 °C is unchanged at 0.738 µA, and the wake settling time at ss, 0 °C is 2.20 µs (`signoff sim standby --corner ff` and `signoff sim wake`, schematic).
+
+### 3.7 VDDL in PD
+
+In PD the header and footer of the switched rails are off. VDDL floated, and with it every node on it: the outputs of the output and tap inverters, the MUX and the SAFF, each between off devices to rails at different potentials, at a ratio of leakages. The operating point of the macro in PD failed at ss, 27 °C (section 2.7). An NMOS on ENB now holds VDDL near VSS in PD. The candidates below were compared in the operating point of the wake run's deck in PD (control in d_cosim, so the control's own kit cells are not in the current) and its first 200 ns of PD at tt, and in the `standby` bench at ff, 1.32 V, 100 °C (runs by hand and `signoff sim standby --corner ff`, 2026-12-24, schematic).
+
+| VDDL in PD | VSSL in PD | Operating point at ss, 27 °C | Deck in PD at ff, 100 °C | standby | 200 ns of PD at tt |
+|---|---|---|---|---|---|
+| floating (before) | floating | fails | 266 nA | 0.738 µA | 25 steps, 152 iterations |
+| 0.3u/0.13u to VSS | 0.3u/0.13u to VDD | converges | 764 nA | 1.237 µA | |
+| 0.3u/0.13u to VSS | 0.3u/0.13u to VSS | fails | 504 nA | | |
+| 0.3u/0.13u to VSS | floating | converges | 268 nA | 0.741 µA | 141 steps, 4,623 iterations |
+| 0.15u/10u to VSS (chosen) | floating | converges in 7 s | 281 nA | 0.753 µA | 22 steps, 46 iterations |
+
+With VSSL held at VDD the flush lifts every ramp to about 1.1 V and the NMOS on the ramps leak 0.50 µA to VSS; with VSSL held at VSS the PMOS chains of the cells leak 0.24 µA (section 4.6). VSSL and the ramps are therefore left to float at the balance of those leakages, 0.53 V at ss, 27 °C and 0.77 V at ff, 100 °C; every other node of the lines, the MUX and the SAFF now sits near VSS on all sides. The minimum-length clamp pinned every device on VDDL at zero bias, where PSP's Newton iteration took 30 iterations a step; neither `chgtol=1e-14` nor `gmin=1e-10` changed that, and `rshunt=1e12` cut it to 482 iterations but made the operating point at ss fail again. The chosen clamp is a weak resistor in triode, which holds VDDL at 35 µV at ss, 27 °C and 12 mV at ff, 100 °C against the header's leakage. The standby current rises by 15 nA, to 0.753 µA with the clock low and 0.732 µA with it high (`signoff sim standby --corner ff`, schematic).
+
+The wake run's first 2.5 µs in PD take 478 accepted steps and 1,940 iterations at tt and 473 and 1,639 at ff, and its first 4 µs at tt, through the PD release, 1,171 steps and 4,799 iterations against 1,178 and 5,398 before the clamp (copies of the wake run's deck, runs by hand, schematic). At ss, where VDDL sits at 35 µV, the first rising CLK edge in PD moved VDDL by up to 0.2 mV, most likely through the SAFF, whose inputs are the clock itself, and the first 600 ns of PD took 143 steps and 1,622 iterations against 22 and 64 for the first 200 ns; no wake run at ss has run to its end (section 2.7).
 
 ## 4 Delay lines
 

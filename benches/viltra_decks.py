@@ -416,7 +416,10 @@ def trim_search(folder):
 
     X + M' scales with 1/R, and M' is measured at the middle tap, so each tap's
     equivalent code is predicted from the one launch. The conversions that
-    follow show the codes that the chosen tap gives.
+    follow show the codes that the chosen tap gives. About a quarter of the
+    fine cell's delay does not follow the current, so the prediction for tap 1
+    from the launch on tap 3 came out about 12 codes high at tt and ss (design
+    notes, section 4.10).
     """
     point = operating_point(folder, 27, FIRST_TRIM)
     log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP, point))

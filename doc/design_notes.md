@@ -68,7 +68,7 @@ The public ngspice sources show why no smaller step recovers (read, not confirme
 
 At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The decoder now holds every node low in PD, and the operating point still fails, now at nodes of the lines. Section 3.6 shows that the lines, not the decoder, decide it, and section 3.7 how VDDL is now held in PD, with which the operating point converges.
 
-The conversions at ss and ff were run by hand on 2026-12-24 with the convert bench's decks (schematic, trim taps 1 at ss and 6 at ff as the trim launches chose, `chgtol=1e-17`, `trtol=7`). At ff the conversions at 0 and 27 °C ran through, to codes 41 and 66 (3,219 and 3,983 CPU-s), and the one at 100 °C stopped with "timestep too small" at 13.23 µs, 0.23 µs after the flush of the second step. At ss the ones at 27 and 100 °C stopped at 11.035 and 11.012 µs, just after the flush of the first step at 11.0 µs, and the one at 0 °C at 16.37 µs, within the fourth step, about where its coarse-to-fine handoff should fall (estimated from the line's delay, not traced). In copies of the deck at ss, 27 °C run to 13.5 µs, `chgtol=1e-18`, a largest step of 5 or 2 ns, `rshunt=1e12`, `itl4=100`, the VDDL clamp of section 3.7 and 2 pF on each of VDDL and VSSL all stopped within 1 ns of the same time, so neither the truncation-error control nor the Newton limit nor rail bounce sets it. With `xtrtol=1`, the cut that the XSPICE bridges would make, the same deck ran through both flushes to 13.5 µs, at 2.2 times the CPU time (2,248 s, 20,402 accepted steps). The plan all of the convert bench therefore converts at ss and ff with `trtol=1`, and the plan ci keeps 7 at tt, where no conversion has stopped. With `trtol=1` the whole conversions at ss, 0 and 27 °C ran through, to codes 63 and 89 (6,123 and 7,579 CPU-s, 54,744 and 67,361 accepted steps, 218,959 and 270,208 iterations, run by hand, schematic); the ones at 100 °C at ss and ff were not run with it. The code 89 at 27 °C lies 12.6 codes below the 101.64 that the trim search predicted for tap 1 from its launch on tap 3, where at tt the conversion gives 92 against 93.2 and at ff 66 against 62.3; why is not known yet, and the model should show it. At tt, the wake run on the trim decoder of section 3.6 converted to 92, the same code as the settled conversion at 27 °C, a first-code error of 0 LSB, both before the VDDL clamp of section 3.7 (4,485 CPU-s, 32,291 accepted steps, 149,438 iterations) and with it (4,254 CPU-s, 32,327 steps, 149,221 iterations). At ff, with the clamp and `trtol=7`, the wake run converted to 66 like the settled conversion at 27 °C (3,934 CPU-s).
+The conversions at ss and ff were run by hand on 2026-12-24 with the convert bench's decks (schematic, trim taps 1 at ss and 6 at ff as the trim launches chose, `chgtol=1e-17`, `trtol=7`). At ff the conversions at 0 and 27 °C ran through, to codes 41 and 66 (3,219 and 3,983 CPU-s), and the one at 100 °C stopped with "timestep too small" at 13.23 µs, 0.23 µs after the flush of the second step. At ss the ones at 27 and 100 °C stopped at 11.035 and 11.012 µs, just after the flush of the first step at 11.0 µs, and the one at 0 °C at 16.37 µs, within the fourth step, about where its coarse-to-fine handoff should fall (estimated from the line's delay, not traced). In copies of the deck at ss, 27 °C run to 13.5 µs, `chgtol=1e-18`, a largest step of 5 or 2 ns, `rshunt=1e12`, `itl4=100`, the VDDL clamp of section 3.7 and 2 pF on each of VDDL and VSSL all stopped within 1 ns of the same time, so neither the truncation-error control nor the Newton limit nor rail bounce sets it. With `xtrtol=1`, the cut that the XSPICE bridges would make, the same deck ran through both flushes to 13.5 µs, at 2.2 times the CPU time (2,248 s, 20,402 accepted steps). The plan all of the convert bench therefore converts at ss and ff with `trtol=1`, and the plan ci keeps 7 at tt, where no conversion has stopped. With `trtol=1` the whole conversions at ss, 0 and 27 °C ran through, to codes 63 and 89 (6,123 and 7,579 CPU-s, 54,744 and 67,361 accepted steps, 218,959 and 270,208 iterations, run by hand, schematic); the ones at 100 °C at ss and ff were not run with it. The code 89 at 27 °C lies 12.6 codes below the 101.64 that the trim search predicted for tap 1 from its launch on tap 3, where at tt the conversion gives 92 against 93.2 and at ff 66 against 62.3; section 4.10 gives the cause: about a quarter of the fine cell's delay does not scale with the bias current. At tt, the wake run on the trim decoder of section 3.6 converted to 92, the same code as the settled conversion at 27 °C, a first-code error of 0 LSB, both before the VDDL clamp of section 3.7 (4,485 CPU-s, 32,291 accepted steps, 149,438 iterations) and with it (4,254 CPU-s, 32,327 steps, 149,221 iterations). At ff, with the clamp and `trtol=7`, the wake run converted to 66 like the settled conversion at 27 °C (3,934 CPU-s).
 
 ## 3 Bias core
 
@@ -165,6 +165,21 @@ With the switch off, the switch node was held by leakage alone, about 0.53 V at 
 ### 4.9 Eight coarse cells
 
 Each of the 32 coarse cells cost about 29 time steps of a launch, as many as a fine cell, for a sixteenth of the code. The coarse line is now eight cells of about 60 τ each, whose loads are four times the old ones, and a coarse cell costs about 37 steps. With the keeper and the flush device, τ is 1.711 ns and M' is 491 at tt, 27 °C on the middle trim tap, so N27 is 584 and the equivalent code 93.2 (`convert` bench, trim launch, schematic). The window of M' against the plan's 517 ± 10 is reset with the corners (`coarse_window` in the pending list).
+
+### 4.10 Delay that does not scale with the current
+
+At ss the conversion at 27 °C on trim tap 1 gave 89, 12.6 codes below the 101.64 that the trim search predicted for that tap from its launch on tap 3 (section 2.7). The search assumes that X + M' scales with 1/R, so that every delay of the lines follows the bias current. Copies of the `ratio` bench at 27 °C on taps 3 and 1 (bias core, eight coarse cells, 256 fine cells with their tap loads, run by hand, 2026-12-24, schematic) show that the fine cell does not:
+
+| | tt, 1.2 V | ss, 1.08 V |
+|---|---|---|
+| τ on tap 3 / tap 1 (ns) | 1.779 / 1.558 | 2.210 / 1.952 |
+| Ratio of τ, against 1.195 for two string steps | 1.142 | 1.132 |
+| Coarse line on tap 3 / tap 1 (ns) | 842.5 / 710.1 | 976.6 / 829.1 |
+| Ratio of the coarse delays | 1.186 | 1.178 |
+| M' on tap 3 / tap 1 | 478.5 / 460.7 | 446.9 / 429.7 |
+| Ramp slope of cell 128 from 0.2 to 0.4 VDD, tap 1 over tap 3 | 1.174 | 1.168 |
+
+The ramp's slope, and so the cell current, follows the two string steps within 2 %, but τ moves by 14.2 % at tt and 13.2 % at ss. Written as τ = a/I + b, the part b that does not scale with the current is about 0.42 ns of the 1.78 ns at tt and 0.63 ns of the 2.21 ns at ss: the ramp's slower last stretch into the long output NMOS's trip point and the output stage itself (section 4.2). The coarse cell, whose ramp carries four times the load, scales better, so M' falls by about 3.7 % for two steps toward more current. With these copies the search's rule predicts 193.0 for tap 1 at tt and 93.7 at ss where they give 181.1 and 82.6, 11.9 and 11.1 codes less, as the conversion at ss showed. At ff the chosen tap 6 lies three steps the other way, and the conversion gave 3.7 codes more than predicted. The chosen taps are still the nearest to 83: at ss tap 2 is predicted at 54 and lies lower still, and at ff tap 5 is predicted at 115 and lies a few codes higher. The predicted codes that the `convert` bench prints for a tap other than the launch's are therefore off by up to about 12 codes, and the part b also sets the supply sensitivity (section 4.2) and has its own temperature coefficient, which the model takes from the block benches as the architecture's "fixed path delay".
 
 ## 5 MUX and comparator
 

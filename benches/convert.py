@@ -35,11 +35,19 @@ signoff/pending. The plan all converts at every corner. At ss and ff its
 conversions take trtol=1, since with the default 7 those at ss stopped with
 "timestep too small" just after the first flush and the one at ff, 100 C
 after the second (design notes, section 2.7).
+
+The conversions start on the middle trim tap beside the trim launch, which
+runs on that tap. If the search picks it, they are the very runs that would
+have followed the launch and are kept; otherwise they are stopped and run
+again on the chosen tap. At tt, where the middle tap is chosen, the bench then
+takes about the time of its longest conversion instead of the launch's and the
+conversion's together.
 """
 
 import argparse
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -47,8 +55,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (build_control, code_of, control_deck, conversion_deck, operating_point,  # noqa: E402
-                          run, trim_search)
+from viltra_decks import (FIRST_TRIM, Stopped, build_control, code_of, control_deck, conversion_deck,  # noqa: E402
+                          operating_point, run, trim_search)
 
 
 # the corners at which each plan converts, and the truncation-error factor there
@@ -73,29 +81,61 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vvp = build_control(folder)
     started = time.time()
-
-    trim, measured, predicted, tau, m_prime, launch_cost = trim_search(folder)
-    print(f"# launch_trim: {launch_cost}")
-    print(f"eq_code_middle_tap = {measured:.3f}")
-    print(f"tau_ns = {tau:.4f}")
-    print(f"m_prime = {m_prime:.2f}")
-    print(f"trim_tap = {trim}")
-    print(f"eq_code_27c = {predicted:.3f}")
-
-    if corner not in CONVERSION_CORNERS[args.plan]:
-        print(f"convert: no conversions at {corner or 'this corner'} in the plan {args.plan}: it converts at "
-              f"{', '.join(CONVERSION_CORNERS[args.plan])} only (design notes, section 2.6)", file=sys.stderr)
-        sys.exit(1)
-
     jobs = PLANS[args.plan]
-    with ThreadPoolExecutor(len(jobs) + 1) as pool:
-        control = pool.submit(run, folder / "control", control_deck()) if corner == "tt" else None
-        points = {name: pool.submit(operating_point, folder, temp, trim, not wake)
+    converts = corner in CONVERSION_CORNERS[args.plan]
+
+    def conversions(pool, trim, point, stop=None):
+        """The plan's conversions on one trim tap, each from its own operating point."""
+        points = {name: pool.submit(lambda temp=temp, wake=wake: point if (temp, wake) == (27, False)
+                                    else operating_point(folder, temp, trim, not wake))
                   for name, (temp, wake) in jobs.items()}
-        futures = {name: pool.submit(run, folder / f"convert_{name}",
-                                     conversion_deck(temp, trim, vvp, points[name].result(), wake,
-                                                     TRTOL[corner]), [vvp])
-                   for name, (temp, wake) in jobs.items()}
+        return {name: pool.submit(lambda name=name, temp=temp, wake=wake:
+                                  run(folder / f"convert_{name}_trim{trim}",
+                                      conversion_deck(temp, trim, vvp, points[name].result(), wake, TRTOL[corner]),
+                                      [vvp], stop))
+                for name, (temp, wake) in jobs.items()}
+
+    with ThreadPoolExecutor(4 * len(jobs) + 2) as pool:
+        # The conversions start on the launch's own tap beside the trim launch.
+        # If the search picks that tap they are kept, since they are the very
+        # runs that would follow it; otherwise they are stopped and run again on
+        # the chosen tap. At tt, where the middle tap is chosen, this saves the
+        # launch's time from the bench's.
+        point = operating_point(folder, 27, FIRST_TRIM)
+        early_stop = threading.Event()
+        early = conversions(pool, FIRST_TRIM, point, early_stop) if converts else {}
+        control = pool.submit(run, folder / "control", control_deck()) if converts and corner == "tt" else None
+
+        try:
+            trim, measured, predicted, tau, m_prime, launch_cost = trim_search(folder, point)
+        except BaseException:
+            early_stop.set()
+            raise
+        print(f"# launch_trim: {launch_cost}")
+        print(f"eq_code_middle_tap = {measured:.3f}")
+        print(f"tau_ns = {tau:.4f}")
+        print(f"m_prime = {m_prime:.2f}")
+        print(f"trim_tap = {trim}")
+        print(f"eq_code_27c = {predicted:.3f}")
+
+        if not converts:
+            print(f"convert: no conversions at {corner or 'this corner'} in the plan {args.plan}: it converts at "
+                  f"{', '.join(CONVERSION_CORNERS[args.plan])} only (design notes, section 2.6)", file=sys.stderr)
+            sys.exit(1)
+
+        if trim == FIRST_TRIM:
+            futures = early
+        else:
+            early_stop.set()
+            for name, future in early.items():
+                try:
+                    future.result()
+                except Stopped:
+                    pass
+                except RuntimeError as error:
+                    print(f"# convert_{name}_trim{FIRST_TRIM}, not wanted, had failed: {error}")
+            print(f"# the conversions on trim tap {FIRST_TRIM} were stopped; they run on tap {trim}")
+            futures = conversions(pool, trim, operating_point(folder, 27, trim))
         logs = {name: future.result() for name, future in futures.items()}
         control_log = control.result() if control else None
 

@@ -249,24 +249,43 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(folder, text, files=()):
-    """Run one deck in its own folder with copies of files; the log text, or an exception on any failure."""
+class Stopped(RuntimeError):
+    """A run stopped on request before its end, whose result is not wanted."""
+
+
+def run(folder, text, files=(), stop=None):
+    """Run one deck in its own folder with copies of files; the log text, or an exception on any failure.
+
+    stop is an optional threading.Event: once it is set, the run is killed and
+    raises Stopped.
+    """
+    if stop is not None and stop.is_set():
+        raise Stopped(f"{folder.name}: not started, its result is not wanted")
     folder.mkdir(parents=True, exist_ok=True)
     for path in files:
         shutil.copy(path, folder)
     (folder / "deck.sp").write_text(text)
     started = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{folder.name}: ngspice ran past {RUN_LIMIT_S} s and was stopped") from None
-    log = done.stdout + done.stderr
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    while True:
+        try:
+            stdout, stderr = process.communicate(timeout=5)
+            break
+        except subprocess.TimeoutExpired:
+            stopped = stop is not None and stop.is_set()
+            if stopped or time.time() - started > RUN_LIMIT_S:
+                process.kill()
+                process.communicate()
+                if stopped:
+                    raise Stopped(f"{folder.name}: stopped, its result is not wanted") from None
+                raise RuntimeError(f"{folder.name}: ngspice ran past {RUN_LIMIT_S} s and was stopped") from None
+    log = stdout + stderr
     (folder / "ngspice.log").write_text(log)
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"{folder.name}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0]}")
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"{folder.name}: ngspice failed: {(bad or [f'exit {process.returncode}'])[0]}")
     cpu = [line.split("=")[-1].strip() for line in log.splitlines() if line.startswith("Total analysis time")]
     print(f"# {folder.name}: {time.time() - started:.0f} s wall, {cpu[-1] if cpu else '?'} s analysis", flush=True)
     return log
@@ -411,7 +430,7 @@ def operating_point(folder, temp, trim, enabled=True, vdd=None):
     return bias_point(run(folder / name, bias_deck(temp, trim, enabled, vdd)))
 
 
-def trim_search(folder):
+def trim_search(folder, point=None):
     """One launch at the middle tap; the tap nearest the target follows from the geometric steps.
 
     X + M' scales with 1/R, and M' is measured at the middle tap, so each tap's
@@ -419,9 +438,10 @@ def trim_search(folder):
     follow show the codes that the chosen tap gives. About a quarter of the
     fine cell's delay does not follow the current, so the prediction for tap 1
     from the launch on tap 3 came out about 12 codes high at tt and ss (design
-    notes, section 4.10).
+    notes, section 4.10). point is the bias deck's operating point at 27 C on
+    the middle tap, if already found.
     """
-    point = operating_point(folder, 27, FIRST_TRIM)
+    point = point or operating_point(folder, 27, FIRST_TRIM)
     log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP, point))
     measured, tau = equivalent(log)
     offset = PERIOD_NS / tau - measured

@@ -81,17 +81,15 @@ The block benches that no row names gave the figures below in `make blocks` (`si
 | Comparator CK-to-Q, worst edge (ps) | 311 | 519 | 212 |
 | Comparator decisions, preset and near-edge cases right | yes | yes | yes |
 
-In PD the control's sequencer sits on its own supply behind a PMOS header, and its outputs are held low by isolation gates on the always-on supply. The `standby` row of the table gives the macro's current at ff, 1.32 V, 100 °C with the clock held low and high, against 2.34 µA before the header. Behind the header the control still raises READY at the eighth rising CLK edge after PD falls, in a transient of the control as kit cells through the PD release and a conversion (run by hand at tt, ss and ff, schematic), and the logic bench checks that no output is unknown after reset. CODE is cleared in PD. Keeping it needs eight always-on flip-flops with their hold multiplexers and a separate RST_N synchronizer, which drew 0.54 µA more in a copy of the standby deck (run by hand, schematic), so the total would pass the 0.7 µA up to which CODE would have been kept. The split below comes from a copy of the standby deck with a zero-volt source in the supply of each part (run by hand, ff, 1.32 V, 100 °C, schematic).
+In PD the control's sequencer sits on its own supply behind a PMOS header, and its outputs are held low by isolation gates on the always-on supply. The `standby` row of the table gives the macro's current at ff, 1.32 V, 100 °C with the clock held low and high, against 2.34 µA before the header. Behind the header the control still raises READY at the eighth rising CLK edge after PD falls, in a transient of the control as kit cells through the PD release and a conversion (run by hand at tt, ss and ff, schematic), and the logic bench checks that no output is unknown after reset. CODE is cleared in PD. Keeping it needs eight always-on flip-flops with their hold multiplexers and a separate RST_N synchronizer, which drew 0.54 µA more in a copy of the standby deck (run by hand, schematic), so the total would pass the 0.7 µA up to which CODE would have been kept. The split below comes from a copy of the standby deck with a zero-volt source in the supply of each part (run by hand, ff, 1.32 V, 100 °C, 2026-12-24, schematic, with VDDL's PD clamp of design notes, section 3.7); its totals are those of the `standby` bench (`signoff sim standby --corner ff`, same day).
 
 | Part | Clock low (µA) | Clock high (µA) |
 |---|---|---|
 | Control: core behind its header, synchronizers, PD inverter and isolation gates | 0.480 | 0.452 |
-| Interface cells | 0.058 | 0.065 |
-| Lines, MUX, SAFF and their PD switch | 0.159 | 0.159 |
-| Bias core and divider | 0.041 | 0.041 |
-| Total | 0.738 | 0.717 |
-
-The split was taken before VDDL got its PD clamp (design notes, section 3.7). With the clamp the `standby` bench gives 0.753 µA with the clock low and 0.732 µA with it high (`signoff sim standby --corner ff`, 2026-12-24, schematic); the split was not taken again.
+| Interface cells | 0.057 | 0.065 |
+| Lines, MUX, SAFF and their PD switch with VDDL's clamp | 0.175 | 0.175 |
+| Bias core and divider | 0.040 | 0.040 |
+| Total | 0.753 | 0.732 |
 
 ## 3 Run time
 

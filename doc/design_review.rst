@@ -119,7 +119,9 @@ it, and stands in ``signoff/pending`` until then.
        step; ``xtrtol=7`` against the XSPICE cut of ``trtol``. In the design,
        a flush of every cell at once, a line that stops one segment past the
        selected tap, eight coarse cells instead of 32 and no duplicated select
-       buffers. At 1e-16 the conversions still stopped at a coarse-to-fine
+       buffers. The ``convert`` bench starts its conversions on the middle
+       trim tap beside the trim launch and keeps them when the search picks
+       that tap. At 1e-16 the conversions still stopped at a coarse-to-fine
        handoff or a flush, so they take 1e-17 as the launches do. The
        likely cause, read in the ngspice sources, is that OSDI devices
        restart from the failed Newton iterate after a failed time point. A

@@ -93,12 +93,12 @@ In PD the control's sequencer sits on its own supply behind a PMOS header, and i
 
 ## 3 Run time
 
-`make bench` runs one launch of the trim search and one settled conversion at 27 °C (tt, middle trim tap, control in d_cosim) side by side and prints the CPU seconds, accepted and rejected time steps and Newton iterations of each. On 2026-12-23, beside a CI run's conversions on the same 8-core machine, it gave the figures below (schematic; the conversion's iteration count is printed as 1.4547e+05, and the identical deck of that CI run's `convert` bench gives 145,472):
+`make bench` runs one launch of the trim search and one settled conversion at 27 °C (tt, middle trim tap, control in d_cosim) side by side and prints the CPU seconds, accepted and rejected time steps and Newton iterations of each. On 2026-12-24 its bench (`signoff sim signoff/viltra.toml cost --corner tt`, with the control built) gave the figures below, beside a CI run and two to four runs by hand on the same 8-core machine (schematic; equivalent code 93.216, code 92). Those of 2026-12-23, beside a CI run's conversions, were 441 and 3,846 CPU-s for nearly the same steps (3,320 and 31,451 accepted).
 
 | Run | CPU-s | Accepted steps | Rejected steps | Newton iterations |
 |---|---|---|---|---|
-| Launch | 441 | 3,320 | 1,372 | 15,552 |
-| Conversion | 3,846 | 31,451 | 12,665 | 145,472 |
+| Launch | 470 | 3,322 | 1,373 | 15,591 |
+| Conversion | 4,259 | 31,457 | 12,646 | 145,363 |
 
 The architecture budgets 120 CPU-s for a launch and 900 for a conversion, so both stand about four times over (`sim_budget` in the pending list; design notes, section 2.6, with the four attempts so far). CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs (run by hand) and 612 CPU-s beside about a dozen (an earlier run of `.ci/run`), schematic.
 

@@ -46,6 +46,8 @@ In the co-simulated runs the bridges hold the control's outputs at their undefin
 
 With `tran 1n` and no largest step, ngspice takes the print step, 1 ns, as the largest step, so the quiet parts of a launch cost 50 steps in every 50 ns, 44 % of all its steps. The largest step is now 20 ns. At 50 ns a launch at `chgtol=1e-16` gave an equivalent code 0.75 LSB above a reference launch at a 0.25 ns step and `chgtol=1e-18` (93.40), and at `1e-17` 0.20 LSB below it. At 20 ns they give 93.34 at `1e-16` (0.06 LSB below, 12,688 iterations) and 93.22 at `1e-17` (0.19 LSB below, 15,552 iterations), both within the 0.2 LSB that the benches' settings must keep (tt, 27 °C, middle trim tap, runs by hand, schematic). The conversions take `1e-16`; the launches keep `1e-17`, which was the closer of the two on the earlier lines of 32 coarse cells (0.07 against 0.13 LSB below). The XSPICE bridges of the co-simulated control make ngspice cut `trtol` from 7 to 1, which doubles the steps of a conversion. `set xtrtol=7` keeps the default. KLU takes 27 ms per Newton iteration against 38 ms with the default solver on the launch deck.
 
+The 0.25 ns reference is not itself converged: inside a cell's edges the truncation-error control already takes steps of 20 to 155 ps, so a 0.25 ns cap leaves them as they are. Two tighter references of the same launch deck were run on 2026-12-24 (tt, 27 °C, middle trim tap, `chgtol=1e-18`, runs by hand beside others, schematic): a 0.025 ns largest step gave an equivalent code of 93.086 and τ of 1.7150 ns (68,436 accepted steps, 144,450 iterations, 4,270 CPU-s), and `reltol=1e-4` at 0.25 ns gave 93.099 and 1.7159 ns (14,654 steps, 48,767 iterations, 1,560 CPU-s). They agree within 0.013 LSB. The benches' launch at `chgtol=1e-17` and 20 ns gives 93.216 and 1.7114 ns in the same week's runs, 0.13 LSB above them and τ 0.2 % short, and the 0.25 ns reference's 93.40 lies 0.31 LSB above them.
+
 ### 2.5 Header turn-on
 
 The transient of the control behind its header stopped with "timestep too small" 2.6 ns after the PD release at tt and at ss, while VDDC charged through the header. With `reltol=1e-4` it runs through the release and a whole conversion at tt, ss and ff.

@@ -176,9 +176,9 @@ it, and stands in ``signoff/pending`` until then.
        balance of leakages by choice: held at either rail they would add
        0.24 to 0.50 µA at ff, 100 °C.
      - ``standby`` and ``wake`` benches; the operating point of the macro in
-       PD, run by hand at tt, ss and ff; no wake run in CI, and none at ss
-       has run to its end (the ``first_code`` row and ``conversion_stop`` in
-       the pending list)
+       PD, run by hand at tt, ss and ff; no wake run in CI; by hand the
+       wake run converted at tt, ss and ff (the ``first_code`` row and
+       ``conversion_stop`` in the pending list)
    * - 18
      - The divider draws 67.5 nA at ss, 0 °C and V_REF settles in 1.08 µs
        there; its PD switches carry the whole divider current.

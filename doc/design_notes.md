@@ -71,7 +71,7 @@ The public ngspice sources show why no smaller step recovers (read, not confirme
 
 At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The decoder now holds every node low in PD, and the operating point still fails, now at nodes of the lines. Section 3.6 shows that the lines, not the decoder, decide it, and section 3.7 how VDDL is now held in PD, with which the operating point converges.
 
-The conversions at ss and ff were run by hand on 2026-12-24 with the convert bench's decks (schematic, trim taps 1 at ss and 6 at ff as the trim launches chose, `chgtol=1e-17`, `trtol=7`). At ff the conversions at 0 and 27 °C ran through, to codes 41 and 66 (3,219 and 3,983 CPU-s), and the one at 100 °C stopped with "timestep too small" at 13.23 µs, 0.23 µs after the flush of the second step. At ss the ones at 27 and 100 °C stopped at 11.035 and 11.012 µs, just after the flush of the first step at 11.0 µs, and the one at 0 °C at 16.37 µs, within the fourth step, about where its coarse-to-fine handoff should fall (estimated from the line's delay, not traced). In copies of the deck at ss, 27 °C run to 13.5 µs, `chgtol=1e-18`, a largest step of 5 or 2 ns, `rshunt=1e12`, `itl4=100`, the VDDL clamp of section 3.7 and 2 pF on each of VDDL and VSSL all stopped within 1 ns of the same time, so neither the truncation-error control nor the Newton limit nor rail bounce sets it. With `xtrtol=1`, the cut that the XSPICE bridges would make, the same deck ran through both flushes to 13.5 µs, at 2.2 times the CPU time (2,248 s, 20,402 accepted steps). The plan all of the convert bench therefore converts at ss and ff with `trtol=1`, and the plan ci keeps 7 at tt, where no conversion has stopped. With `trtol=1` the whole conversions at ss, 0 and 27 °C ran through, to codes 63 and 89 (6,123 and 7,579 CPU-s, 54,744 and 67,361 accepted steps, 218,959 and 270,208 iterations, run by hand, schematic); the ones at 100 °C at ss and ff were not run with it. The code 89 at 27 °C lies 12.6 codes below the 101.64 that the trim search predicted for tap 1 from its launch on tap 3, where at tt the conversion gives 92 against 93.2 and at ff 66 against 62.3; section 4.10 gives the cause: about a quarter of the fine cell's delay does not scale with the bias current. At tt, the wake run on the trim decoder of section 3.6 converted to 92, the same code as the settled conversion at 27 °C, a first-code error of 0 LSB, both before the VDDL clamp of section 3.7 (4,485 CPU-s, 32,291 accepted steps, 149,438 iterations) and with it (4,254 CPU-s, 32,327 steps, 149,221 iterations). At ff, with the clamp and `trtol=7`, the wake run converted to 66 like the settled conversion at 27 °C (3,934 CPU-s).
+The conversions at ss and ff were run by hand on 2026-12-24 with the convert bench's decks (schematic, trim taps 1 at ss and 6 at ff as the trim launches chose, `chgtol=1e-17`, `trtol=7`). At ff the conversions at 0 and 27 °C ran through, to codes 41 and 66 (3,219 and 3,983 CPU-s), and the one at 100 °C stopped with "timestep too small" at 13.23 µs, 0.23 µs after the flush of the second step. At ss the ones at 27 and 100 °C stopped at 11.035 and 11.012 µs, just after the flush of the first step at 11.0 µs, and the one at 0 °C at 16.37 µs, within the fourth step, about where its coarse-to-fine handoff should fall (estimated from the line's delay, not traced). In copies of the deck at ss, 27 °C run to 13.5 µs, `chgtol=1e-18`, a largest step of 5 or 2 ns, `rshunt=1e12`, `itl4=100`, the VDDL clamp of section 3.7 and 2 pF on each of VDDL and VSSL all stopped within 1 ns of the same time, so neither the truncation-error control nor the Newton limit nor rail bounce sets it. With `xtrtol=1`, the cut that the XSPICE bridges would make, the same deck ran through both flushes to 13.5 µs, at 2.2 times the CPU time (2,248 s, 20,402 accepted steps). The plan all of the convert bench therefore converts at ss and ff with `trtol=1`, and the plan ci keeps 7 at tt, where no conversion has stopped. With `trtol=1` the whole conversions at ss, 0 and 27 °C ran through, to codes 63 and 89 (6,123 and 7,579 CPU-s, 54,744 and 67,361 accepted steps, 218,959 and 270,208 iterations, run by hand, schematic); the ones at 100 °C at ss and ff were not run with it. The code 89 at 27 °C lies 12.6 codes below the 101.64 that the trim search predicted for tap 1 from its launch on tap 3, where at tt the conversion gives 92 against 93.2 and at ff 66 against 62.3; section 4.10 gives the cause: about a quarter of the fine cell's delay does not scale with the bias current. At tt, the wake run on the trim decoder of section 3.6 converted to 92, the same code as the settled conversion at 27 °C, a first-code error of 0 LSB, both before the VDDL clamp of section 3.7 (4,485 CPU-s, 32,291 accepted steps, 149,438 iterations) and with it (4,254 CPU-s, 32,327 steps, 149,221 iterations). At ff, with the clamp and `trtol=7`, the wake run converted to 66 like the settled conversion at 27 °C (3,934 CPU-s). At ss, with the clamp and `trtol=1`, the wake run converted to 89 like the settled conversion at 27 °C, a first-code error of 0 LSB (7,954 CPU-s, 69,482 accepted steps, 292,892 iterations), and at tt the conversion at 0 °C on this revision gave 65 as before (3,423 CPU-s, 29,598 steps, 137,274 iterations; convert bench's decks run by hand, 2026-12-24, schematic).
 
 ## 3 Bias core
 

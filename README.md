@@ -102,7 +102,7 @@ In PD the control's sequencer sits on its own supply behind a PMOS header, and i
 
 The architecture budgets 120 CPU-s for a launch and 900 for a conversion, so both stand about four times over (`sim_budget` in the pending list; design notes, section 2.6, with the four attempts so far). CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs (run by hand) and 612 CPU-s beside about a dozen (an earlier run of `.ci/run`), schematic.
 
-The run of `.ci/run` on a clean clone with an empty HOME that made the table of section 2 took 4,101 s, 68 minutes, on 8 cores (2026-12-24), beside three to four runs by hand for its whole length. The longest part was the `convert` bench at tt, 4,078 s. Its conversion at 27 °C starts on the middle trim tap beside the trim launch and is kept when the search picks that tap, as it does at tt: the launch took 709 CPU-s (3,322 accepted steps, 15,591 iterations), the conversion 4,062 CPU-s (31,457 accepted steps, 145,363 iterations) and the control's own conversion 745 CPU-s, all side by side. The CI run before that change, with the launch first and the conversion after it, took 4,603 s (2026-12-24, beside two to four runs by hand). A run that held the conversion at 100 °C took 151 minutes, its conversion at 100 °C alone 9,034 CPU-s, and one with the conversions at 0 and 27 °C and the wake run stopped at the bench's 115-minute limit, where the wake run crawled through PD on the trim decoder of that revision (design notes, sections 2.6 and 3.6). So CI runs the conversion at 27 °C alone, and the others run by hand (`make convert-all`). CI stays over the 60 minutes that the architecture sets as long as one conversion costs about 4,000 CPU-s.
+The run of `.ci/run` on a clean clone with an empty HOME that made the table of section 2 took 4,101 s, 68 minutes, on 8 cores (2026-12-24), beside three to four runs by hand for its whole length. The longest part was the `convert` bench at tt, 4,078 s. Its conversion at 27 °C starts on the middle trim tap beside the trim launch and is kept when the search picks that tap, as it does at tt: the launch took 709 CPU-s (3,322 accepted steps, 15,591 iterations), the conversion 4,062 CPU-s (31,457 accepted steps, 145,363 iterations) and the control's own conversion 745 CPU-s, all side by side. A later run of `.ci/run` on a clean clone of the same code, beside one run by hand, took 4,126 s (conversion at 27 °C 4,088 CPU-s, same steps). The CI run before that change, with the launch first and the conversion after it, took 4,603 s (2026-12-24, beside two to four runs by hand). A run that held the conversion at 100 °C took 151 minutes, its conversion at 100 °C alone 9,034 CPU-s, and one with the conversions at 0 and 27 °C and the wake run stopped at the bench's 115-minute limit, where the wake run crawled through PD on the trim decoder of that revision (design notes, sections 2.6 and 3.6). So CI runs the conversion at 27 °C alone, and the others run by hand (`make convert-all`). CI stays over the 60 minutes that the architecture sets as long as one conversion costs about 4,000 CPU-s.
 
 ## 4 Set-up
 

@@ -68,7 +68,7 @@ bench: ctrl
 
 # block benches that no row of the specification names, at every corner
 blocks:
-	signoff sim signoff/viltra.toml resistors ratio mux saff
+	signoff sim signoff/viltra.toml resistors ratio mux saff cell
 
 pytest:
 	$(PYTHON) -m pytest -q tests

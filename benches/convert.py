@@ -36,8 +36,10 @@ conversions take trtol=1, since with the default 7 those at ss stopped with
 "timestep too small" just after the first flush and the one at ff, 100 C
 after the second (design notes, section 2.7).
 
-The conversions start on the middle trim tap beside the trim launch, which
-runs on that tap. If the search picks it, they are the very runs that would
+The trim search launches on the middle tap and two string steps above it and
+predicts every tap from them; it also launches on two more taps to check the
+prediction. The conversions start on the middle trim tap beside those
+launches. If the search picks it, they are the very runs that would
 have followed the launch and are kept; otherwise they are stopped and run
 again on the chosen tap. At tt, where the middle tap is chosen, the bench then
 takes about the time of its longest conversion instead of the launch's and the
@@ -55,7 +57,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (FIRST_TRIM, Stopped, build_control, code_of, control_deck, conversion_deck,  # noqa: E402
+from viltra_decks import (CHECK_TAPS, FIRST_TRIM, Stopped, build_control, code_of, control_deck, conversion_deck,  # noqa: E402
                           operating_point, run, trim_search)
 
 
@@ -107,7 +109,7 @@ def main():
         control = pool.submit(run, folder / "control", control_deck()) if converts and corner == "tt" else None
 
         try:
-            trim, measured, predicted, tau, m_prime, launch_cost = trim_search(folder, point)
+            trim, measured, predicted, tau, m_prime, launch_cost = trim_search(folder, point, CHECK_TAPS)
         except BaseException:
             early_stop.set()
             raise
@@ -143,7 +145,19 @@ def main():
     for name, code in codes.items():
         print(f"code_{name} = {code}")
     for name, log in logs.items():
-        print(f"# convert_{name}: {measure.run_cost(log)}")
+        cost = measure.run_cost(log)
+        print(f"# convert_{name}: {cost}")
+
+        # No row judges the evaluations per cell, so a log without an inventory
+        # is reported here and does not void the conversion's own figures.
+        try:
+            instances = measure.psp_instances(log)
+        except measure.MeasureError as error:
+            print(f"# convert_{name}: no evaluations per cell, {error}")
+            continue
+        cells = measure.conversion_cells_crossed(codes[name])
+        print(f"# convert_{name}: {instances} PSP instances, {cells} fine cells crossed, "
+              f"{measure.evaluations_per_cell(cost['iterations'], instances, cells):.0f} evaluations per cell")
     if control_log:
         analog, = measure.need(measure.values(logs["room"]), "supply")
         logic, = measure.need(measure.values(control_log), "supply")

@@ -6,19 +6,21 @@
 transient, so this is an estimate. The current of one replica cell source, fed
 from the bias core with the lines as its gate load, is taken through .noise from
 1 kHz to 10 MHz and averaged over one line traversal. It is referred to degrees
-through the count of the trim search's chosen tap and the code gain of the
-first-order curve X = N27 R(27 C)/R(T) - M' with the kit's rhigh coefficients,
-in place of the model. The replica's own source noise counts in full, although
-the cells of a traversal average theirs."""
+through the count of the trim search's chosen tap and a code gain measured in
+the same bench, from launches at 0 and 100 C on that tap at the corner's own
+supply. The replica's own source noise counts in full, although the cells of a
+traversal average theirs."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import KIT_CELLS, header, operating_point, run, trim_inputs, trim_search  # noqa: E402
+from viltra_decks import (KIT_CELLS, SELECTED_TAP, equivalent, header, launch_deck,  # noqa: E402
+                          operating_point, run, trim_inputs, trim_search)
 
 TRAVERSAL_S = 1e-6
 SENSE_GAIN = 1e6
@@ -57,7 +59,7 @@ def noise_deck(trim, point):
         "XWVBP vbp 0 cparasitic c=1p\nXWVBPC vbpc 0 cparasitic c=1p\n",
         "* replica cell source into the switching threshold\n",
         "XREPU mid vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
-        "XREPC drain vbpc mid vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n",
+        "XREPC drain vbpc mid vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u\n",
         "VSENSE drain half 0\nVHALF half 0 {vdd/2}\n",
         "HSENSE sense 0 VSENSE 1e6\n",
         "* .noise needs an input source with an AC value; only the output noise is read\n",
@@ -81,17 +83,33 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     trim, _, predicted, _, m_prime, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
-    log = run(folder / "noise", noise_deck(trim, operating_point(folder, 27, trim)))
+
+    def noise_run():
+        return run(folder / "noise", noise_deck(trim, operating_point(folder, 27, trim)))
+
+    def launch(temp):
+        point = operating_point(folder, temp, trim)
+        return equivalent(run(folder / f"launch_{temp}c", launch_deck(temp, trim, SELECTED_TAP, point)))[0]
+
+    # noise run and gain launches side by side
+    with ThreadPoolExecutor(1 + len(measure.GAIN_TEMPS_C)) as pool:
+        noise = pool.submit(noise_run)
+        launches = {temp: pool.submit(launch, temp) for temp in measure.GAIN_TEMPS_C}
+        log = noise.result()
+        codes = {temp: future.result() for temp, future in launches.items()}
 
     current, = measure.need(measure.values(log), "cell_current")
     frequencies, densities = spectrum(folder / "noise" / "spectrum.txt")
     relative = measure.averaged_noise_rms(frequencies, densities, TRAVERSAL_S) / (abs(current) * SENSE_GAIN)
     count = predicted + m_prime
-    gain = measure.first_order_gain(count)
+    gain = measure.code_gain(codes)
     print(f"cell_current_ua = {abs(current) * 1e6:.4f}")
     print(f"current_noise_rel = {relative:.4e}")
     print(f"count_27c = {count:.2f}")
+    for temp, code in codes.items():
+        print(f"eq_code_{temp}c = {code:.3f}")
     print(f"gain_lsb_per_c = {gain:.4f}")
+    print(f"# first-order gain {measure.first_order_gain(count):.4f} LSB/C, for comparison only")
     print(f"rms_c = {measure.noise_in_degrees(relative, count, gain):.5f}")
 
 

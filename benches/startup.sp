@@ -25,7 +25,7 @@ Rt2a   0    t2a 1k
 Xduta  vdda 0 ena t0a t1a t2a vbpa vbpca viltra_bias
 Xloada vdda vbpa vbpca vma bias_line_load
 Xrua   rmida vbpa  vdda  vdda sg13_lv_pmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xrca   routa vbpca rmida vdda sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xrca   routa vbpca rmida vdda sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Vcella routa vma 0
 
 * ------------------------------------------------------------------------------
@@ -42,7 +42,7 @@ Rt2b   0    t2b 1k
 Xdutb  vddb 0 enb t0b t1b t2b vbpb vbpcb viltra_bias
 Xloadb vddb vbpb vbpcb vmb bias_line_load
 Xrub   rmidb vbpb  vddb  vddb sg13_lv_pmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xrcb   routb vbpcb rmidb vddb sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xrcb   routb vbpcb rmidb vddb sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Vcellb routb vmb 0
 
 * ------------------------------------------------------------------------------

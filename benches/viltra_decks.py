@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -44,8 +45,11 @@ CONTROL_OPTIONS = "chgtol=1e-16 klu"
 REFERENCE_OPTIONS = "chgtol=1e-18 klu"
 
 # Largest time step. Without it ngspice takes the print step, 1 ns, as the
-# largest step, and the quiet parts of a run cost as much as the edges.
-MAX_STEP_NS = 20
+# largest step, and the quiet parts of a run cost as much as the edges. A
+# coarse cell's output leaves VDD over about 30 ns, and a 20 ns step into that
+# bend failed Newton, after which no smaller step recovered (design notes,
+# section 2.8).
+MAX_STEP_NS = 5
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
 RUN_LIMIT_S = 110 * 60
@@ -53,6 +57,8 @@ RUN_LIMIT_S = 110 * 60
 TARGET_CODE = 83
 TRIM_TAPS = 8
 FIRST_TRIM = 3
+FIT_TAPS = (FIRST_TRIM, FIRST_TRIM + 2)
+CHECK_TAPS = (1, 6)
 GEOMETRIC_STEP = 1.093
 SELECTED_TAP = 83
 TAPS_FOR_TAU = (23, 47, 71, 95)
@@ -316,7 +322,7 @@ def launch_deck(temp, trim, selected, point, vdd=None, step=None):
              idle_nodesets(point, corner_vdd(vdd), inputs, driven=inputs, loaded=["DEC"]),
              ".control\n",
              "save " + " ".join(f"v(xanalog.t{tap})" for tap in TAPS_FOR_TAU) + " v(xanalog.dly) v(clki)\n",
-             f"tran 1n {stop_ns}n 0 {step or MAX_STEP_NS}n\n", "rusage all\n"]
+             f"tran 1n {stop_ns}n 0 {step or MAX_STEP_NS}n\n", "rusage all\n", "inventory\n"]
     window = f"td={LAUNCH_NS - 10}n"
     for tap in TAPS_FOR_TAU:
         lines.append(f"meas tran fall{tap} when v(xanalog.t{tap})={half} fall=1 {window}\n")
@@ -375,7 +381,7 @@ def conversion_deck(temp, trim, vvp, point, first_after_wake=False, trtol=7):
              f"meas tran done_at when v(DONE)={vdd / 2} rise=1\n",
              "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n"]
     lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
-    lines += ["rusage all\n", ".endc\n.end\n"]
+    lines += ["rusage all\n", "inventory\n", ".endc\n.end\n"]
     return "".join(lines)
 
 
@@ -430,21 +436,39 @@ def operating_point(folder, temp, trim, enabled=True, vdd=None):
     return bias_point(run(folder / name, bias_deck(temp, trim, enabled, vdd)))
 
 
-def trim_search(folder, point=None):
-    """One launch at the middle tap; the tap nearest the target follows from the geometric steps.
-
-    X + M' scales with 1/R, and M' is measured at the middle tap, so each tap's
-    equivalent code is predicted from the one launch. The conversions that
-    follow show the codes that the chosen tap gives. About a quarter of the
-    fine cell's delay does not follow the current, so the prediction for tap 1
-    from the launch on tap 3 came out about 12 codes high at tt and ss (design
-    notes, section 4.10). point is the bias deck's operating point at 27 C on
-    the middle tap, if already found.
-    """
-    point = point or operating_point(folder, 27, FIRST_TRIM)
-    log = run(folder / f"launch_trim{FIRST_TRIM}", launch_deck(27, FIRST_TRIM, SELECTED_TAP, point))
+def launch_on_tap(folder, tap, point=None, temp=27):
+    """One launch on a trim tap: its equivalent code, τ and log."""
+    point = point or operating_point(folder, temp, tap)
+    log = run(folder / f"launch_trim{tap}", launch_deck(temp, tap, SELECTED_TAP, point))
     measured, tau = equivalent(log)
-    offset = PERIOD_NS / tau - measured
-    predicted = {tap: (measured + offset) * GEOMETRIC_STEP ** (FIRST_TRIM - tap) - offset for tap in range(TRIM_TAPS)}
+    return measured, tau, log
+
+
+def trim_search(folder, point=None, checks=()):
+    """Launches on two taps; every tap's equivalent code follows from τ = a/I + b.
+
+    The launches on the middle tap and two string steps above it give the cell
+    delay and the delay of the coarse line and fixed path, each as a part that
+    scales with 1/I and a part that does not. The tap nearest the target
+    follows. The taps in checks are launched too, and the prediction's error on
+    each is printed. point is the bias deck's operating point at 27 C on the
+    middle tap, if already found.
+    """
+    taps = FIT_TAPS + tuple(tap for tap in checks if tap not in FIT_TAPS)
+    with ThreadPoolExecutor(len(taps)) as pool:
+        futures = {tap: pool.submit(launch_on_tap, folder, tap, point if tap == FIRST_TRIM else None)
+                   for tap in taps}
+        launches = {tap: future.result() for tap, future in futures.items()}
+    fit = {tap: launches[tap][:2] for tap in FIT_TAPS}
+    predicted = measure.predict_taps(fit, range(TRIM_TAPS), PERIOD_NS, GEOMETRIC_STEP, FIRST_TRIM)
     best = measure.nearest_tap(predicted, TARGET_CODE)
+    for tap in FIT_TAPS[1:] + tuple(checks):
+        print(f"eq_code_tap{tap} = {launches[tap][0]:.3f}")
+    errors = {tap: predicted[tap] - launches[tap][0] for tap in checks}
+    for tap, error in errors.items():
+        print(f"trim_error_tap{tap}_lsb = {error:.3f}")
+    if errors:
+        print(f"trim_error_lsb = {max(abs(error) for error in errors.values()):.3f}")
+    measured, tau, log = launches[FIRST_TRIM]
+    offset = PERIOD_NS / tau - measured
     return best, measured, predicted[best], tau, offset, measure.run_cost(log)

@@ -136,6 +136,38 @@ def nearest_tap(equivalent_codes, target):
     return min(sorted(equivalent_codes), key=lambda tap: abs(equivalent_codes[tap] - target))
 
 
+def predict_taps(launches, taps, period_ns, step, reference):
+    """Equivalent codes of trim taps from launches on two of them.
+
+    launches {tap: (equivalent code, τ in ns)}. Each tap up the string adds a
+    step of resistance, so tap t carries step**(reference - t) times the
+    reference tap's current I. The cell delay τ and the delay D of the
+    coarse line and fixed path, D = period - code·τ, are each a part that scales
+    with 1/I and a part b that does not, fitted through the two launches.
+    """
+    if len(launches) != 2:
+        raise MeasureError(f"the prediction needs launches on two taps, not {len(launches)}")
+    (first, (code_a, tau_a)), (second, (code_b, tau_b)) = sorted(launches.items())
+    if first == second or step <= 0 or min(tau_a, tau_b) <= 0:
+        raise MeasureError("the prediction needs two distinct taps and positive delays")
+    inverse_a, inverse_b = step ** (first - reference), step ** (second - reference)
+
+    def line(value_a, value_b):
+        slope = (value_a - value_b) / (inverse_a - inverse_b)
+        return slope, value_a - slope * inverse_a
+
+    tau_slope, tau_fixed = line(tau_a, tau_b)
+    delay_slope, delay_fixed = line(period_ns - code_a * tau_a, period_ns - code_b * tau_b)
+    predicted = {}
+    for tap in taps:
+        inverse = step ** (tap - reference)
+        tau = tau_slope * inverse + tau_fixed
+        if tau <= 0:
+            raise MeasureError(f"the fit gives tap {tap} a cell delay of {tau:.3g} ns")
+        predicted[tap] = (period_ns - (delay_slope * inverse + delay_fixed)) / tau
+    return predicted
+
+
 def supply_sensitivity(codes_by_vdd, gain_lsb_per_c):
     """The steepest change of the code per mV between neighbouring supplies, in degrees per mV."""
     if len(codes_by_vdd) < 2:
@@ -217,3 +249,102 @@ def temperature_from_code(code, count_room, m_prime):
     a, b, c = RHIGH_TC2, RHIGH_TC1, 1 - ratio
     root = (-b - math.sqrt(b * b - 4 * a * c)) / (2 * a)
     return ROOM_C + root
+
+
+# ------------------------------------------------------------------------------
+# Simulation cost
+# ------------------------------------------------------------------------------
+
+SEGMENT_CELLS = 16
+SAR_BITS = 8
+
+_INVENTORY = re.compile(r"^Circuit Inventory\s*$", re.M)
+_PSP_LINE = re.compile(r"^\s*PSP103VA\b")
+_PSP_COUNT = re.compile(r"^\s*PSP103VA:\s*(\d+)\s*$")
+
+
+def psp_instances(text):
+    """PSP103 instances of the circuit, from the last block that `inventory` prints."""
+    headers = list(_INVENTORY.finditer(text))
+    if not headers:
+        raise MeasureError("the log has no 'Circuit Inventory' block")
+    block = []
+    for line in text[headers[-1].end():].splitlines():
+        if line.strip():
+            block.append(line)
+        elif block:
+            break
+    lines = [line for line in block if _PSP_LINE.match(line)]
+    if not lines:
+        raise MeasureError("the circuit inventory has no line 'PSP103VA: N'")
+    found = _PSP_COUNT.match(lines[-1])
+    if not found or int(found.group(1)) == 0:
+        raise MeasureError(f"'{lines[-1].strip()}' is no count of PSP instances")
+    return int(found.group(1))
+
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= FULL_SCALE:
+        raise MeasureError(f"{code!r} is no 8-bit code")
+
+
+def sar_trials(code):
+    """Trial codes of the eight steps of a conversion that ends on code.
+
+    Each step tries the decided bits with the next bit set, from 128 down, and
+    the final code decides every bit.
+    """
+    _check_code(code)
+    trials, decided = [], 0
+    for bit in range(SAR_BITS - 1, -1, -1):
+        trial = decided | (1 << bit)
+        trials.append(trial)
+        if code & (1 << bit):
+            decided = trial
+    return trials
+
+
+def cells_crossed(selected):
+    """Fine cells that one launch crosses with tap `selected`.
+
+    The segments up to the tap's own are enabled, and the last cell of each
+    segment passes the edge on only while the next one is enabled, so the edge
+    stops at the end of the selected tap's segment.
+    """
+    _check_code(selected)
+    return SEGMENT_CELLS * ((selected >> 4) + 1)
+
+
+def conversion_cells_crossed(code):
+    return sum(cells_crossed(trial) for trial in sar_trials(code))
+
+
+def evaluations_per_cell(iterations, instances, cells):
+    """Device evaluations for each fine cell crossed: Newton iterations times PSP instances over cells."""
+    for name, value in (("iterations", iterations), ("instances", instances), ("cells crossed", cells)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} must be a positive count, not {value}")
+    return iterations * instances / cells
+
+
+# ------------------------------------------------------------------------------
+# Measured code gain
+# ------------------------------------------------------------------------------
+
+GAIN_TEMPS_C = (0, 100)
+
+
+def code_gain(codes_by_temp):
+    """LSB per degree from equivalent codes {temperature in C: code} at 0 and 100 C."""
+    cold_c, hot_c = GAIN_TEMPS_C
+    picked = []
+    for temp in GAIN_TEMPS_C:
+        code = codes_by_temp.get(temp)
+        if code is None or not math.isfinite(code):
+            raise MeasureError(f"no equivalent code at {temp} C")
+        picked.append(code)
+    gain = (picked[1] - picked[0]) / (hot_c - cold_c)
+    if not gain > 0:
+        raise MeasureError(f"the code at {hot_c} C ({picked[1]:.3f}) is not above the code at {cold_c} C "
+                           f"({picked[0]:.3f})")
+    return gain

@@ -38,7 +38,7 @@ Rtrim2 0        trim2 1k
 Xdut   vdd_core 0 en trim0 trim1 trim2 vbp vbpc viltra_bias
 Xload  vdd_line vbp vbpc vm bias_line_load
 Xru    rmid  vbp  vdd_line vdd_line sg13_lv_pmos w=2u l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xrc    rout  vbpc rmid     vdd_line sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xrc    rout  vbpc rmid     vdd_line sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Vcell  rout  vm  0
 
 .save i(Vcell) i(Vcore) v(xdut.vref) v(xdut.top) v(vbp) v(vbpc) v(rmid) v(xdut.gate)

@@ -74,7 +74,7 @@ def bench(tmp_path, monkeypatch, corner, plan, chosen):
     monkeypatch.setattr(convert, "operating_point", lambda *args: {"vbp": 0.6})
     monkeypatch.setattr(convert, "conversion_deck", lambda *args: "* conversion\n")
     monkeypatch.setattr(convert, "control_deck", lambda: "* control\n")
-    monkeypatch.setattr(convert, "trim_search", lambda folder, point: (chosen, 93.2, 90.0, 1.7, 491.0, {}))
+    monkeypatch.setattr(convert, "trim_search", lambda folder, point, checks=(): (chosen, 93.2, 90.0, 1.7, 491.0, {}))
     codes = {"cold": 41, "room": 66, "hot": 150, "first": 66}
     monkeypatch.setattr(convert, "code_of", lambda log, vdd: codes[log.split("* ")[-1].strip()])
     monkeypatch.setattr(convert.measure, "run_cost", lambda log: {})

@@ -243,3 +243,110 @@ def test_first_order_gain_rejects_a_count_at_or_below_zero():
         measure.first_order_gain(0)
     with pytest.raises(measure.MeasureError):
         measure.first_order_gain(-600)
+
+
+# simulation cost
+
+INVENTORY = """Transient iterations = 15552
+Total analysis time (seconds) = 441.2
+
+Circuit Inventory
+
+Resistor: 41
+Vsource: 21
+PSP103VA: 4302
+
+Note: Simulation executed from .control section
+"""
+
+
+def test_psp_instances_known_answer():
+    assert measure.psp_instances(INVENTORY) == 4302
+
+
+def test_psp_instances_reads_the_inventory_block_alone():
+    # a PSP line outside the block, before it, must not be taken
+    assert measure.psp_instances("PSP103VA: 12\n" + INVENTORY) == 4302
+    with pytest.raises(measure.MeasureError):
+        measure.psp_instances(INVENTORY.replace("PSP103VA: 4302\n", "") + "PSP103VA: 12\n")
+
+
+def test_psp_instances_fails_on_missing_or_garbled_lines():
+    with pytest.raises(measure.MeasureError):
+        measure.psp_instances(INVENTORY.replace("PSP103VA: 4302\n", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.psp_instances(INVENTORY.replace("Circuit Inventory", "Circuit"))
+    with pytest.raises(measure.MeasureError):
+        measure.psp_instances(INVENTORY.replace("4302", "43o2"))
+    with pytest.raises(measure.MeasureError):
+        measure.psp_instances(INVENTORY.replace("4302", "0"))
+    with pytest.raises(measure.MeasureError):
+        measure.psp_instances("")
+
+
+def test_sar_trials_from_128_down():
+    assert measure.sar_trials(92) == [128, 64, 96, 80, 88, 92, 94, 93]
+    assert measure.sar_trials(0) == [128, 64, 32, 16, 8, 4, 2, 1]
+    assert measure.sar_trials(255) == [128, 192, 224, 240, 248, 252, 254, 255]
+
+
+def test_cells_crossed_of_a_launch():
+    # tap 83 sits in segment 5, so the edge runs through segments 0 to 5
+    assert measure.cells_crossed(83) == 96
+    assert measure.cells_crossed(0) == 16
+    assert measure.cells_crossed(15) == 16
+    assert measure.cells_crossed(16) == 32
+    assert measure.cells_crossed(255) == 256
+
+
+def test_cells_crossed_of_a_conversion():
+    assert measure.conversion_cells_crossed(92) == 816
+    assert measure.conversion_cells_crossed(180) == 1488
+    assert measure.conversion_cells_crossed(0) == 368
+    assert measure.conversion_cells_crossed(255) == 1872
+
+
+def test_cells_crossed_rejects_codes_out_of_range():
+    for code in (-1, 256, 92.5, None, True):
+        with pytest.raises(measure.MeasureError):
+            measure.conversion_cells_crossed(code)
+        with pytest.raises(measure.MeasureError):
+            measure.cells_crossed(code)
+
+
+def test_evaluations_per_cell_known_answer():
+    # the conversion at 27 C, tt: 145,472 iterations, 4,302 instances, 816 cells
+    assert measure.evaluations_per_cell(145472, 4302, 816) == pytest.approx(766937, abs=1)
+    assert measure.evaluations_per_cell(15552, 4302, 96) == pytest.approx(696924, abs=1)
+
+
+def test_evaluations_per_cell_rejects_bad_counts():
+    for arguments in ((0, 4302, 816), (145472, 0, 816), (145472, 4302, 0), (math.nan, 4302, 816),
+                      (145472, -4302, 816)):
+        with pytest.raises(measure.MeasureError):
+            measure.evaluations_per_cell(*arguments)
+
+
+# measured code gain
+
+def test_code_gain_known_answer():
+    assert measure.code_gain({0: 62.4, 100: 176.9}) == pytest.approx(1.145)
+    assert measure.code_gain({100: 176.9, 0: 62.4, 27: 92.0}) == pytest.approx(1.145)
+
+
+def test_code_gain_rejects_swapped_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain({0: 176.9, 100: 62.4})
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain({0: 92.0, 100: 92.0})
+
+
+def test_code_gain_rejects_missing_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain({0: 62.4})
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain({27: 92.0, 100: 176.9})
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain({0: 62.4, 100: None})
+    with pytest.raises(measure.MeasureError):
+        measure.code_gain({0: math.nan, 100: 176.9})

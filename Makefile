@@ -62,7 +62,8 @@ CORNER ?= tt
 convert-all: ctrl
 	VILTRA_PLAN=all signoff sim signoff/viltra.toml convert --corner $(CORNER)
 
-# CPU time, steps and iterations of one launch and one conversion at tt
+# CPU time, steps, iterations and device evaluations per fine cell crossed of one
+# launch and one conversion at tt
 bench: ctrl
 	signoff sim signoff/viltra.toml cost --corner tt
 
@@ -76,7 +77,9 @@ pytest:
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
-	signoff run signoff/viltra.toml
+	# three cores for signoff's own runs; the command benches' ngspice runs share
+	# five more slots (benches/viltra_decks.py), so at most eight are alive at once
+	signoff run -j 3 signoff/viltra.toml
 
 test: all pytest signoff
 

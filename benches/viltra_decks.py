@@ -7,12 +7,14 @@ The macro's supply is `vdd`; the bench's own drivers and loads sit on `vbench`,
 so that the macro's current is read alone.
 """
 
+import fcntl
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -53,6 +55,12 @@ MAX_STEP_NS = 5
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
 RUN_LIMIT_S = 110 * 60
+
+# The benches' own ngspice runs share this many slots on the machine, held as
+# file locks, so that they and signoff's deck runs (at most three at once, from
+# the Makefile's signoff -j 3) keep at most eight ngspice runs alive.
+RUN_SLOTS = int(os.environ.get("VILTRA_RUN_SLOTS", "5"))
+SLOT_DIR = Path(os.environ.get("VILTRA_SLOT_DIR", "/tmp/viltra-run-slots"))
 
 TARGET_CODE = 83
 TRIM_TAPS = 8
@@ -259,7 +267,43 @@ class Stopped(RuntimeError):
     """A run stopped on request before its end, whose result is not wanted."""
 
 
+@contextmanager
+def run_slot(stop=None, slots=None, where=None):
+    """Hold one of the machine's run slots, waiting for a free one.
+
+    Raises Stopped if stop is set while waiting.
+    """
+    slots = RUN_SLOTS if slots is None else slots
+    where = SLOT_DIR if where is None else Path(where)
+    if slots < 1:
+        raise ValueError(f"run slots must be at least 1, not {slots}")
+    where.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(slots):
+            handle = open(where / f"slot{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        if stop is not None and stop.is_set():
+            raise Stopped("not started, its result is not wanted")
+        time.sleep(0.5)
+
+
 def run(folder, text, files=(), stop=None):
+    """Run one deck in a run slot; see _run."""
+    with run_slot(stop):
+        return _run(folder, text, files, stop)
+
+
+def _run(folder, text, files=(), stop=None):
     """Run one deck in its own folder with copies of files; the log text, or an exception on any failure.
 
     stop is an optional threading.Event: once it is set, the run is killed and

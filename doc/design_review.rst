@@ -149,11 +149,12 @@ it, and stands in ``signoff/pending`` until then.
      - The fine cell's PMOS load is under 5 % of its ramp capacitance, which is
        mostly the output NMOS gate, so τ moves by about −0.2 per volt of VDD.
      - high
-     - The keeper on the switch node removes the cascode's dead time, the part
-       of the offset that came from the switch node. The load that dominates
-       the ramp is not built yet.
-     - ``supply`` row (pending); not yet covered by a C–V bench, which the step
-       that closes the corners adds
+     - The ramp is now a 0.7u/0.7u PMOS load with a minimum output and tap
+       inverter: the load is 67 to 71 % of the ramp capacitance from the
+       ramp's start to a quarter of VDD, but 36 to 42 % at half VDD, where it
+       leaves its flat part and the inverter's Miller capacitance rises
+       (``cell_load`` pending).
+     - ``cell`` bench's C–V of the load at tt, ss and ff; ``supply`` row
    * - 16
      - The mirror master has no replica of the cell's series switch, and the
        cascode-bias NMOS are short, so the margins at ss and ff are under 50 mV.
@@ -168,8 +169,8 @@ it, and stands in ``signoff/pending`` until then.
        release while the bias settled.
      - medium
      - A flush device in every cell ties its ramp to VSSL while the line is
-       idle and in PD, and a keeper holds each switch node at the cascode's
-       level while the bias runs. The trim decoder's rail and tap switch
+       idle and in PD; the switch-node keeper that held the cascode's level
+       was removed with the cell's input reset (design notes, section 4.11). The trim decoder's rail and tap switch
        gates are pulled low in PD, and a weak NMOS holds VDDL near VSS, so
        every node on VDDL sits near VSS; the operating point in PD, singular
        at ss, 27 °C before, converges. VSSL and the ramps float at the
@@ -193,6 +194,100 @@ it, and stands in ``signoff/pending`` until then.
      - low
      - Not built yet: a longer pull-up or a leg that turns itself off.
      - not yet covered: the ``startup`` bench's settled leg current
+   * - 20
+     - The fine cell's delay does not follow its current: τ = a/I + b with b
+       about a quarter of τ, so the codes at 0 and 100 °C spanned 115 codes
+       at tt, the supply sensitivity was 0.043 °C/mV and the trim prediction
+       erred by 12 codes at ss.
+     - high
+     - Cells without input reset or switch-node keeper, a 1u/0.25u cascode, a
+       PMOS load and small output and tap inverters (design notes, section 4.11). b is
+       9.6, 13.3 and 18.8 % of τ at tt, ss and ff and up to 22.7 % at 1.08 V,
+       over the limit of 3 % (``cell_scaling`` pending). The launch span at
+       tt is 155.6 codes, codes 51.2 and 206.8 at 0 and 100 °C, with the
+       idle ramps' leakage at 100 °C in it (``idle_ramp_leakage`` pending).
+     - ``cell`` bench at tt, ss, ff, 0 and 100 °C, 1.08 and 1.32 V; ``supply``
+       bench's launches at 0 and 100 °C
+   * - 21
+     - A fine cell crossed cost 767,000 device evaluations (145,472 iterations
+       × 4,302 PSP instances ÷ 816 cells), so every conversion row at every
+       corner does not fit in CI's time.
+     - high
+     - Nine devices a fine cell instead of eleven, 3,710 PSP instances; the
+       steps per cell did not fall (26 accepted, 129 iterations at tt), so the
+       quarter is missed (``sim_budget`` pending, design notes, section 2.6).
+       The conversions split into parallel steps are not built yet.
+     - ``make bench``'s device evaluations per fine cell crossed; the ``cell``
+       bench's steps and iterations per cell
+   * - 22
+     - An OSDI device restarts from the failed Newton iterate, so a run never
+       recovers from its first failed time point (ngspice sources, read).
+     - high
+     - The product's decks keep a step control under which no time point
+       fails: a 5 ns largest step, since a 20 ns step into the coarse output's
+       bend failed at 197 ns in the launch (design notes, section 2.8). The
+       simulator is not patched.
+     - every launch and conversion at tt, ss and ff runs through or fails its
+       bench; the conversions at ss and ff at the tt settings are not run
+       yet (``conversion_stop`` pending)
+   * - 23
+     - At ss and ff the conversions stop at a flush at ``trtol=7``.
+     - medium
+     - Not built yet.
+     - ``conversion_stop`` pending
+   * - 24
+     - ``noise`` is over its limit at every corner, and the bias path is not
+       designed to its allocation.
+     - medium
+     - Not built yet.
+     - ``noise`` row (pending)
+   * - 25
+     - Rerunning only the steps after a mispredicted bit with the old bits
+       keeps them wrong.
+     - high
+     - Not built yet: the split conversions do not exist.
+     - not yet covered
+   * - 26
+     - The CI budget left out the launches, the check conversion and the
+       benches besides the conversions.
+     - high
+     - The cell budget is a quarter of the device evaluations per cell (missed,
+       ``sim_budget``); the shared pool of run slots is not built yet.
+     - ``make bench``; CI wall time
+   * - 27
+     - b at 5 % of τ would leave the span under 140 codes, the trim
+       prediction 3 to 7 codes off and the supply coefficient over its share.
+     - high
+     - The trim search fits τ = a/I + b and the delay of the coarse line and
+       fixed path, D = A/I + B, from launches on two taps and predicts every
+       tap from them; it launches on two more taps and prints the
+       prediction's error. b itself stays over 3 % (``cell_scaling``).
+     - ``convert`` bench's ``trim_error_lsb`` at tt, ss and ff (0.59 LSB at
+       ss); tests of the prediction
+   * - 28
+     - b from two currents against the nominal ratio amplifies the ratio's
+       error about six times and cannot show b's supply coefficient.
+     - high
+     - The ``cell`` bench fits three currents from 0.8 to 1.25 times nominal,
+       each against the ramp slope measured in the same run, at the corner's
+       point, at 1.08 and 1.32 V and at 0 and 100 °C, and prints the fit's
+       residual (at most 1.3 ps).
+     - ``cell`` bench; tests of its measurement
+   * - 29
+     - The split-against-sequential check at tt, 27 °C alone would let
+       ``first_code`` absorb a split offset at ss and ff.
+     - medium
+     - Not built yet: the split conversions do not exist.
+     - not yet covered
+   * - 30
+     - The supply and noise benches referred codes to °C through the
+       first-order gain, 15 to 30 % above the transistors'.
+     - medium
+     - Both benches launch at 0 and 100 °C on the chosen tap and refer
+       through the gain measured there; the first-order gain is printed as a
+       comment only. At tt the gain is 1.556 LSB/°C.
+     - ``supply`` and ``noise`` benches' printed ``gain_lsb_per_c``; tests of
+       ``code_gain``
 
 2 Findings rejected
 ===================

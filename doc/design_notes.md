@@ -54,12 +54,22 @@ The transient of the control behind its header stopped with "timestep too small"
 
 ### 2.6 Simulation cost
 
-The architecture budgets a conversion at 15 CPU-minutes and a launch at 2, at tt. Four attempts are recorded below, and none reached it.
+The architecture budgets a conversion at a quarter of 767,000 device evaluations per fine cell crossed (Newton iterations × PSP instances ÷ fine cells crossed, in `make bench`'s conversion at tt), a figure that does not move with the machine's load as CPU seconds do. It replaced a budget of 15 CPU-minutes a conversion and 2 a launch. Five attempts are recorded below, and none reached it.
 
 1. Numerics (sections 2.2 to 2.4): `chgtol=1e-17`, a start from the operating point, KLU and a 20 ns largest step. The trim launch went from 1,603 CPU-s (first cut, supply-ramp start, 0.5 ns largest step, run by hand) to 414 CPU-s, 3,320 accepted steps and 15,552 Newton iterations (`convert` bench, tt, schematic).
 2. Design (sections 4.6 to 4.9): a flush of every cell at once, the segment stop, eight coarse cells instead of 32, the switch-node keeper, and the MUX's select inputs driven straight from the control. A conversion to code 93 crosses 816 fine cells instead of 2,048, and the flush costs one edge instead of a wave. With the conversions at `chgtol=1e-17` (section 2.7), a conversion at tt in CI took 3,855 CPU-s at 0 °C (code 65; 29,589 accepted steps, 137,256 iterations) and 4,028 CPU-s at 27 °C (code 92; 31,451 steps, 145,472 iterations), and the wake run, two periods longer, 4,189 CPU-s, each beside three others on the machine. The conversion at 100 °C did not finish within the convert bench's 115-minute limit then. Run by hand beside a later CI run (tt, trim tap 3, schematic), it gave code 180 and took 8,728 CPU-s, 78,718 accepted and 34,142 rejected steps and 367,610 iterations. Its steps crossed 1,488 fine cells against 816 at 27 °C, 1.8 times as many, for 2.5 times the steps and iterations. `make bench` gave 441 CPU-s for the launch (3,320 steps, 15,552 iterations) and 3,846 CPU-s for the conversion (the same 31,451 steps), run beside CI's conversions.
 3. Looser tolerances, in copies of the trim launch's deck at `chgtol=1e-17` (tt, run by hand): `reltol=2e-3`, `abstol=1e-10` and `method=trap` each stop with "timestep too small" at 0.93 µs, where the coarse line hands the edge to the fine line, and `vntol=1e-5` changes nothing (15,371 iterations against 15,552).
 4. Integration order, step cap and the model's build, on a line of 256 fine cells with its tap loads, ideal bias (VBP 0.633 V, VBPC 0.40 V) and a kit inverter at its input, 240 ns, about 140 cells crossed (tt, 27 °C, `chgtol=1e-17`, KLU, runs by hand side by side, 2026-12-24, schematic). At the benches' 20 ns largest step it took 4,118 accepted and 1,978 rejected steps and 21,246 iterations, 497 CPU-s. `maxord=3` and `4` gave the very same steps, since ngspice raises the order of `gear` from 1 to 2 and no further. A largest step of 0.2 ns changed nothing, 0.1 ns took 8.5 % fewer iterations (19,430, with 1,460 rejected steps) and 0.05 ns 0.4 % fewer. At 0.025 ns and `chgtol=1e-18` the line took 3.0 iterations a step against 5.2, but 9,646 steps and 28,843 iterations in all. The kit's `psp103.osdi` is byte for byte what the OpenVAF-reloaded of this machine builds from the kit's Verilog-A for a generic x86-64. A build for this machine's own CPU ran the line in 431 CPU-s against 490 to 497 for the kit's, beside fewer other runs, with the same steps and iterations: at most 13 %, on the host that built it only, so the benches keep the kit's model. None of these comes near the budget.
+5. The cells of section 4.11: nine devices a fine cell instead of eleven, no input reset or keeper, and a ramp that is mostly the PMOS load, so 3,710 PSP instances in the launch instead of 4,302. The steps per cell did not fall: the `cell` bench counts 26.0 accepted and 13.1 rejected steps and 129 iterations per fine cell crossed at tt (19.3 to 28.8 accepted over the corners), against about 27 and 136 before. On the 40-cell chain of section 4.11, the options that would cut them move τ: `chgtol=1e-16` took 113 iterations a cell (τ −0.23 %), `1e-15` 69.7 (τ −1.5 %) and `reltol=2e-3` 101.6 (τ −0.9 %), against 137.7 at `1e-17`; a τ error of 1 % is 6 codes at N27 = 600. The largest step had to fall from 20 to 5 ns (section 2.8), which quadruples the steps of the quiet half-periods. `make bench` (`signoff sim signoff/viltra.toml cost --corner tt`, 2026-12-24, schematic, beside two to six runs by hand) gave:
+
+   | Run | CPU-s | Accepted steps | Rejected steps | Newton iterations | PSP instances | Fine cells crossed | Device evaluations per fine cell crossed |
+   |---|---|---|---|---|---|---|---|
+   | Launch, before | 470 | 3,322 | 1,373 | 15,591 | 4,302 | 96 | 699,000 |
+   | Conversion, before | 4,259 | 31,457 | 12,646 | 145,363 | 4,302 | 816 | 766,000 |
+   | Launch, now | 392 | 4,055 | 1,767 | 18,486 | 3,710 | 96 | 714,000 |
+   | Conversion, now (code 90) | 3,430 | 39,037 | 15,401 | 171,420 | 3,684 | 816 | 774,000 |
+
+   The instances fell by 14 %, and the 5 ns step's quiet steps (7,580 more accepted steps) took it back. The budget of 191,750 stays open as `sim_budget` in the pending list: a cell's steps follow its output and tap edges, which the cells of section 4.11 keep, and a quarter needs either fewer cells simulated, which the conversions split into their steps address, or fewer steps a cell than any design of section 4.11 gave.
 
 Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. On a chain of 64 fine cells with ideal bias (tt, 27 °C, `chgtol=1e-17`, run by hand), the cells' tap inverters account for about a third of that: without them the traversal took 1,351 accepted steps and 7,112 iterations against 1,777 and 8,955, and 17.3 CPU-s against 27.5, since their fast edges on small nodes set the step as much as the chain's own. Taps of 0.26 µm length instead of 0.13 µm gave 8,024 iterations but a 7.7 % longer τ. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. Holding the tap inverters still outside the selected segment does not give it either. In a copy of that chain with 2 fF on every tap, the tap NMOS sources of the first 48 cells were tied to VDD, as a per-segment rail would hold them (run by hand, tt, 27 °C, 150 ns, schematic): 2,517 accepted steps and 8,035 iterations against 2,997 and 9,689 with every tap active, 17 % fewer, and the edge reached cell 47 0.7 ns (0.9 %) sooner, since an idle tap NMOS loads the ramp less than a switching one. Gated cells before the selected segment would then be faster than the cells within it, an error of about 1.5 LSB at code 180, and the saving is under a fifth, so the taps stay as they are. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. A run of `.ci/run` on a clean clone that held the conversions at 0, 27 and 100 °C at tt, without the wake run, with the one at 100 °C started beside the trim launch and a 160-minute limit on a run, gave codes 65, 92 and 180, valid, and a resolution of 0.870 °C/LSB (schematic), but it took 151 minutes, the conversion at 100 °C alone 9,034 CPU-s, over CI's 120-minute bound. CI then ran the conversions at 0 and 27 °C and the wake run at tt. That plan had taken 66 minutes once, but the next run of `.ci/run` on a clean clone failed after 6,922 s, at the `convert` bench's 115-minute limit: the wake run crawled through PD on the trim decoder of that revision (section 3.6). On this machine the same bench (`signoff sim convert --corner tt`, 2026-12-23, schematic) took 4,025 CPU-s at 0 °C and 4,258 at 27 °C, against 3,322 and 3,546 in the 151-minute run, and its wake run did not finish within the 110-minute limit of a run. Four conversions side by side leave CI little margin under its bound even without the crawl. CI now runs the convert bench's plan `ci`: the trim launch, the settled conversion at 27 °C and the control's own conversion, for the code at 27 °C and the active power. The plan `all` (`make convert-all`) adds the conversions at 0 and 100 °C and the wake run, by hand, and the rows that need them stay in the pending list with its figures. The conversions now start on the middle trim tap beside the trim launch and are kept when the search picks that tap, which it does at tt, so the bench no longer waits for the launch: a run of `.ci/run` on a clean clone took 4,101 s against 4,603 s with the launch first (2026-12-24, each beside runs by hand, schematic).
 
@@ -72,6 +82,10 @@ The public ngspice sources show why no smaller step recovers (read, not confirme
 At ss, 27 °C the operating point of the macro in PD, where the wake run starts, failed: every node went to nan through gmin and source stepping, with the matrix singular at a decoder output of the trim string and at its NOR3's stack node (`xres.s2`, `xres.xdec2.net2`). In PD the decoder's supply is switched off, so its nodes and the tap string are held by leakage alone, too little for the solver at ss. With `rshunt=1e11`, 10 pS from every node to ground, the same operating point converges in 20 s (run by hand), but without it the operating point fails even when every node is seeded at that solution. The decoder now holds every node low in PD, and the operating point still fails, now at nodes of the lines. Section 3.6 shows that the lines, not the decoder, decide it, and section 3.7 how VDDL is now held in PD, with which the operating point converges.
 
 The conversions at ss and ff were run by hand on 2026-12-24 with the convert bench's decks (schematic, trim taps 1 at ss and 6 at ff as the trim launches chose, `chgtol=1e-17`, `trtol=7`). At ff the conversions at 0 and 27 °C ran through, to codes 41 and 66 (3,219 and 3,983 CPU-s), and the one at 100 °C stopped with "timestep too small" at 13.23 µs, 0.23 µs after the flush of the second step. At ss the ones at 27 and 100 °C stopped at 11.035 and 11.012 µs, just after the flush of the first step at 11.0 µs, and the one at 0 °C at 16.37 µs, within the fourth step, about where its coarse-to-fine handoff should fall (estimated from the line's delay, not traced). In copies of the deck at ss, 27 °C run to 13.5 µs, `chgtol=1e-18`, a largest step of 5 or 2 ns, `rshunt=1e12`, `itl4=100`, the VDDL clamp of section 3.7 and 2 pF on each of VDDL and VSSL all stopped within 1 ns of the same time, so neither the truncation-error control nor the Newton limit nor rail bounce sets it. With `xtrtol=1`, the cut that the XSPICE bridges would make, the same deck ran through both flushes to 13.5 µs, at 2.2 times the CPU time (2,248 s, 20,402 accepted steps). The plan all of the convert bench therefore converts at ss and ff with `trtol=1`, and the plan ci keeps 7 at tt, where no conversion has stopped. With `trtol=1` the whole conversions at ss, 0 and 27 °C ran through, to codes 63 and 89 (6,123 and 7,579 CPU-s, 54,744 and 67,361 accepted steps, 218,959 and 270,208 iterations, run by hand, schematic); the ones at 100 °C at ss and ff were not run with it. The code 89 at 27 °C lies 12.6 codes below the 101.64 that the trim search predicted for tap 1 from its launch on tap 3, where at tt the conversion gives 92 against 93.2 and at ff 66 against 62.3; section 4.10 gives the cause: about a quarter of the fine cell's delay does not scale with the bias current. At tt, the wake run on the trim decoder of section 3.6 converted to 92, the same code as the settled conversion at 27 °C, a first-code error of 0 LSB, both before the VDDL clamp of section 3.7 (4,485 CPU-s, 32,291 accepted steps, 149,438 iterations) and with it (4,254 CPU-s, 32,327 steps, 149,221 iterations). At ff, with the clamp and `trtol=7`, the wake run converted to 66 like the settled conversion at 27 °C (3,934 CPU-s). At ss, with the clamp and `trtol=1`, the wake run converted to 89 like the settled conversion at 27 °C, a first-code error of 0 LSB (7,954 CPU-s, 69,482 accepted steps, 292,892 iterations), and at tt the conversion at 0 °C on this revision gave 65 as before (3,423 CPU-s, 29,598 steps, 137,274 iterations; convert bench's decks run by hand, 2026-12-24, schematic).
+
+### 2.8 Largest step of 5 ns
+
+With the cells of section 4.11 the trim launch at a 20 ns largest step stopped with "timestep too small" at 197 ns, where the first coarse cell's output bends away from VDD over about 30 ns: one 20 ns step reached into the bend, Newton failed there, and no smaller step recovered (section 2.7). At 5 ns it runs through at tt, ss and ff (trim launches of the `convert` and `supply` benches, 2026-12-24, schematic). The quiet parts of a launch now cost four times the steps they did at 20 ns, but they were a small part of it (section 2.4): the trim launch at tt took 4,059 accepted steps and 18,461 iterations (run by hand, tap 3, schematic).
 
 ## 3 Bias core
 
@@ -139,7 +153,7 @@ With the switch below the cascode, at the ramp node, the nodes above it sat at V
 
 ### 4.2 Cascode dead time and supply sensitivity
 
-With the switch between source and cascode, the switch node decays to about VBPC + |Vth| while idle and the cascode channel must form again at launch. The charge this takes, about 1.5 fC, is the same at every supply, so it adds about 0.35 ns of dead time that does not scale with VDD. A long NMOS (0.9u/0.9u) in the output inverter, whose trip point as a fraction of VDD rises with VDD, brought the fine cell's τ from −0.5 to about −0.2 per volt, against a budget of 0.073. This is still open. A smaller cascode unit would cut the charge by about ten, but it changes the bias master too.
+With the switch between source and cascode, the switch node decays to about VBPC + |Vth| while idle and the cascode channel must form again at launch. The charge this takes, about 1.5 fC, is the same at every supply, so it adds about 0.35 ns of dead time that does not scale with VDD. A long NMOS (0.9u/0.9u) in the output inverter, whose trip point as a fraction of VDD rises with VDD, brought the fine cell's τ from −0.5 to about −0.2 per volt, against a budget of 0.073. This is still open. A smaller cascode unit would cut the charge by about ten, but it changes the bias master too. The cells of section 4.11 take a 1u/0.25u cascode, in the master too, and a shorter output NMOS.
 
 ### 4.3 Coarse-to-fine ratio over the corners
 
@@ -161,9 +175,9 @@ LAUNCH's falling edge flushed the line as a fast wave, cell after cell, and a de
 
 The slow edge went on through all 256 fine cells in every step, although only the cells up to the selected tap set the decision. The last cell of each 16-cell segment now has a NAND output stage that passes the edge only while the next segment is enabled, and the control enables the segments up to the trial code's own (SEG, a thermometer of SEL[7:4]). A conversion to code 93 then crosses 816 fine cells instead of 2,048. The NAND's series NMOS is 2u/0.13u beside the 0.9u/0.9u input device, so the trip point and the ramp load stay those of the plain cell. SEG leaves the control through isolation gates like its other outputs, which cost 0.13 µA of the standby current.
 
-### 4.8 Switch-node keeper
+### 4.8 Switch-node keeper (removed, section 4.11)
 
-With the switch off, the switch node was held by leakage alone, about 0.53 V at tt and still moving 3 µs after a change, and the cascode's channel had to form again at every launch (section 4.2). A 0.15u/8u PMOS on VBP now feeds about 1 % of the unit current into the switch node, so the cascode keeps conducting into the held ramp and the switch node idles at its own level, 0.76 V at tt. On the 32-cell deck it shortened τ by 7 %, which is the dead time it removed. It is off in PD with VBP.
+With the switch off, the switch node was held by leakage alone, about 0.53 V at tt and still moving 3 µs after a change, and the cascode's channel had to form again at every launch (section 4.2). A 0.15u/8u PMOS on VBP now feeds about 1 % of the unit current into the switch node, so the cascode keeps conducting into the held ramp and the switch node idles at its own level, 0.76 V at tt. On the 32-cell deck it shortened τ by 7 %, which is the dead time it removed. It is off in PD with VBP. Without the input reset, which held the ramp while IN was high, the keeper's current would charge every idle ramp ahead of its edge, so it went with the reset in the cells of section 4.11.
 
 ### 4.9 Eight coarse cells
 
@@ -183,6 +197,62 @@ At ss the conversion at 27 °C on trim tap 1 gave 89, 12.6 codes below the 101.6
 | Ramp slope of cell 128 from 0.2 to 0.4 VDD, tap 1 over tap 3 | 1.174 | 1.168 |
 
 The ramp's slope, and so the cell current, follows the two string steps within 2 %, but τ moves by 14.2 % at tt and 13.2 % at ss. Written as τ = a/I + b, the part b that does not scale with the current is about 0.42 ns of the 1.78 ns at tt and 0.63 ns of the 2.21 ns at ss: the ramp's slower last stretch into the long output NMOS's trip point and the output stage itself (section 4.2). The coarse cell, whose ramp carries four times the load, scales better, so M' falls by about 3.7 % for two steps toward more current. With these copies the search's rule predicts 193.0 for tap 1 at tt and 93.7 at ss where they give 181.1 and 82.6, 11.9 and 11.1 codes less, as the conversion at ss showed. At ff the chosen tap 6 lies three steps the other way, and the conversion gave 3.7 codes more than predicted. The chosen taps are still the nearest to 83: at ss tap 2 is predicted at 54 and lies lower still, and at ff tap 5 is predicted at 115 and lies a few codes higher. The predicted codes that the `convert` bench prints for a tap other than the launch's are therefore off by up to about 12 codes, and the part b also sets the supply sensitivity (section 4.2) and has its own temperature coefficient, which the model takes from the block benches as the architecture's "fixed path delay".
+
+### 4.11 A cell whose delay follows its current
+
+Section 4.10 left a part b of the fine cell's delay that does not follow the bias current, about a quarter of τ, and each fine cell crossed cost about 27 accepted steps and 136 Newton iterations over 4,302 PSP instances. The fine cell is now nine devices, the segment's last cell eleven: the source and cascode units, the switch between them, a flush NMOS, a PMOS load of 0.7u/0.7u with its gate on the ramp, an output inverter of 0.3u/0.13u over 0.15u/0.5u, and a minimum tap inverter on the ramp. The input reset and the switch-node keeper are gone: the reset held the ramp until IN fell below the NMOS threshold and coupled IN's fall into it, and without it the keeper would charge every idle ramp (section 4.8). FLUSH alone clears the ramps. The cascode is 1u/0.25u, in the mirror's master and replicas too, so the charge its channel takes at each launch is a quarter of what it was (section 4.2).
+
+The designs tried, on a chain of 40 fine cells fed by the real mirror at 0.8, 1 and 1.25 times 8.14 µA of ideal current, with the fit τ = a/I + b against the nominal ratio (tt, 27 °C, `chgtol=1e-17`, runs by hand, 2026-12-24, schematic):
+
+| Cell | τ (ns) | b (% of τ) | Iterations per cell | τ per volt of VDD |
+|---|---|---|---|---|
+| Before: keeper, reset on IN, output NMOS 0.9u/0.9u | 1.664 | 17.4 | 129.8 | −0.155 |
+| 1: no keeper or reset, PMOS load 0.7u/0.7u, minimum output inverter | | 9.8 | 133.8 | −0.525 |
+| 2: 1 with a 0.3u PMOS from VDD to the ramp gated by OUT, to snap the ramp past the trip point | stopped with "timestep too small" | | | |
+| 3: 2 with the snap PMOS at 0.15u | | about 11 | | |
+| 4: 1 with the tap taken from OUT | | | 159 | |
+| 5: 1 with a two-inverter tap buffer | | | 207 | |
+| 6: 1 without a tap inverter, for comparison | | | 125 | |
+| 7: 1 with the switch at the ramp node | τ 0.36 ns: the idle cascode's charge dumps into the ramp (section 4.1) | | | |
+| 8: 1 with the 1u/0.25u cascode | | 6.9 | 137.7 | −0.566 |
+| 9: 8 with the output NMOS 0.15u/0.5u (the cell now) | 1.535 | 9.3 | 126.8 | −0.246 |
+| 10: 8 with the output NMOS 0.15u/1u | | 11.8 | | −0.158 |
+
+Removing the reset and the keeper halved b, and the short cascode cut it by a further third, but the half-micron output NMOS that holds the supply coefficient (section 4.12) gives some of that back. The `cell` bench (`make blocks`) measures the cell against the cell current measured in the same run, the ramp's slope, with the bias core and the real mirror: 24 fine cells and 4 coarse cells, τ from cell 8 to cell 20, at three currents, at the corner's own point and at 1.08 and 1.32 V and at 0 and 100 °C (`signoff sim cell`, 2026-12-24, schematic):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| τ (ns) | 1.504 | 2.193 | 0.968 |
+| b (% of τ) at the corner's point | 9.56 | 13.27 | 18.80 |
+| b at 1.08 / 1.32 V | 13.26 / 6.76 | 13.27 / 6.76 | 22.67 / 18.80 |
+| b at 0 / 100 °C | 8.45 / 16.47 | 13.27 / 18.85 | 5.86 / 18.80 |
+| Worst b | 16.47 | 18.85 | 22.67 |
+| τ per volt of VDD | −0.215 | −0.402 | −0.112 |
+| Load's share of the ramp capacitance at 0.05 V, ¼ and ½ VDD (%) | 71.0 / 68.9 / 41.7 | 70.5 / 70.1 / 36.0 | 70.8 / 67.5 / 41.9 |
+| Accepted, rejected steps and iterations per fine cell crossed | 26.0 / 13.1 / 129 | 28.8 / 12.0 / 132 | 19.3 / 8.2 / 90.5 |
+| Coarse-to-fine ratio, b of the coarse cell (%) | 71.2, 1.90 | 63.0, 1.87 | 75.1, 3.24 |
+
+The fit's residual is at most 1.3 ps. The limit of 3 % is missed at every corner, so the item stands in the pending list as `cell_scaling`. What remains of b is the output stage: from the ramp's trip point the output inverter must pull OUT below the next switch's threshold, against that gate and the next cell's Miller charge, at a speed set by the inverter and not by the bias current, and at the weakest point, 1.08 V or 100 °C, that takes up to a fifth of τ. A stronger inverter adds its own gate to the ramp, and the load's share there is already down to 36 to 42 % at half VDD, where the PMOS load leaves its flat part and the inverter's Miller capacitance rises (`cell_load`). The snap PMOS of attempts 2 and 3 was meant to carry the ramp past the trip point at a speed of its own; at 0.3u the simulator failed on its fast edge, and at 0.15u b rose to about 11 %. The cost per cell hardly moved, 26 accepted steps and 129 iterations per cell crossed against about 27 and 136: the steps follow each cell's output and tap edges, which every design above keeps, and the PSP instances of the macro fell from 4,302 to 3,710 (section 2.6, attempt 5).
+
+### 4.12 Coarse cell and supply
+
+The coarse cell follows the fine one: no keeper or reset, the short cascode, and a ramp that is a PMOS load of 8u/8.2u alone, whose b is 1.9 to 3.2 % of its delay (table of section 4.11). Its output NMOS sets most of the supply sensitivity, since the coarse line holds about 85 % of the delay. With the NMOS at 0.3u/0.8u the supply bench gave equivalent codes 88.25, 86.22 and 80.83 at 1.08, 1.20 and 1.32 V and 0.0310 °C/mV at tt (run by hand, schematic), just over the limit: the trip point rose faster than VDD. Chains of coarse cells with ideal bias (tt, 1 ns largest step, runs by hand) gave τ per volt of −0.064 to −0.014 at an NMOS length of 0.3 µm, +0.021 to +0.057 at 0.5, +0.085 to +0.113 at 0.8 and +0.109 to +0.134 at 1.0 µm, across the currents. At 0.5 µm the supply bench gives 87.36, 89.52 and 88.05 and 0.0116 °C/mV (`signoff sim supply --corner tt`, 2026-12-24, schematic), inside the limit of 0.03 and just over the aim of 0.01.
+
+The coarse-to-fine ratio is 63.0, 71.2 and 75.1 at ss, tt and ff, a spread of 19 %, where M' within 517 ± 10 at every corner allows 4 % with one count and load. No coarse count or load places all three corners in that window, so `coarse_window` stays in the pending list. The trim search measures M' on the corner's own launches, so the codes follow from the measured M' wherever it falls.
+
+### 4.13 Idle ramps charged by leakage
+
+Without the input reset, nothing holds a waiting cell's ramp while FLUSH is low: the switch's off current flows through the cascode, which the idle switch node keeps at the edge of conduction, into the ramp. In a copy of the `supply` bench's launch at ff, 100 °C on trim tap 6 with every node saved (run by hand, 2026-12-24, schematic), the ramps of the cells not yet reached rose from 0 V at the launch to 0.14 V at 0.9 µs, when the edge reached cell 90, and the 160 cells of the disabled segments crossed their trip point together at about 1.5 µs, where the run stopped with "timestep too small". So the `supply` bench stops at ff, and the `noise` bench's gain launch at ff, 100 °C stops likewise. In a copy at tt, 100 °C the idle ramps rose from −28 mV at 0.3 µs to −2 mV at 0.9 µs, about a twentieth of the trip point's 0.6 V when the fine traversal runs; no run at 27 °C has shown the drift there, so part of the codes' rise from 27 to 100 °C, and of the span of 155.6 codes at tt (section 4.12), comes from leakage and is not separated yet.
+
+Two changes were tried in copies of the ff, 100 °C launch (runs by hand, 2026-12-24, schematic):
+
+| Change | Idle ramp at 0.9 µs | Run |
+|---|---|---|
+| None | 0.140 V | stopped at 1.53 µs |
+| Switch 0.15u/0.13u, flush 0.6u | 0.050 V | ran through |
+| Flush 1.2u | 0.089 V | ran through |
+
+Neither holds the ramp: a drift under about 3 mV in a microsecond, a half per cent of the trip point, needs about fifty times less net current into an idle ramp, and a longer switch that would cut its off current would, by estimate and not by a run, drop 0.2 to 0.4 V at ff's cell current. A hold that does not add a delay of its own is a sink on each ramp that draws a fixed share of the cell's own current, for example the flush device with its gate held at a mirrored bias instead of ground while FLUSH is low, so that it holds an idle ramp against leakage and takes the same fraction of every cell's current. It is not built yet (`idle_ramp_leakage` in the pending list).
 
 ## 5 MUX and comparator
 

@@ -21,9 +21,16 @@ Viltra delay cells: bias-following delay, ramp load and simulation cost
 * Supply and launch
 * ------------------------------------------------------------------------------
 Vdd     vdd 0 {vdd}
+* FLUSH falls and the coarse chain starts at 5 ns. The fine chain starts 200 ns
+* later, as the fine line starts after the coarse line's 0.6 to 1 us: FLUSH's
+* fall kicks every ramp about 22 mV below VSS, and the ramp holds bring it back
+* to -8 mV in some 20 ns, so a fine chain started with FLUSH crossed cells whose
+* start moved with the time since the edge.
 Vlaunch launch_src 0 pulse(0 {vdd} 5n 200p 200p 1u 2u)
 Rlaunch launch_src launch 1k
-Xdrive  fine_in   launch vdd 0 sg13g2_inv_1
+Vfine   fine_src   0 pulse(0 {vdd} 205n 200p 200p 1u 2u)
+Rfine   fine_src   fine_launch 1k
+Xdrive  fine_in   fine_launch vdd 0 sg13g2_inv_1
 Xdrivec coarse_in launch vdd 0 sg13g2_inv_1
 Xflush  flush     launch vdd 0 sg13g2_inv_1
 
@@ -50,34 +57,40 @@ Ibias   vbp 0 dc 10u
 XWVBP   vbp  0 cparasitic c=1p
 XWVBPC  vbpc 0 cparasitic c=1p
 
+* Ramp holds: a copy of the lines' hold leg. Keep its sizes equal to the lines'
+* (tools/gen_lines.py).
+XMholds hold_src vbp  vdd      vdd sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XMholdc vbn      vbpc hold_src vdd sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XMholdd vbn      vbn  0        0   sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=200
+
 * ------------------------------------------------------------------------------
 * Fine chain
 * ------------------------------------------------------------------------------
 * Delay from cell 8 to cell 20, ramp slope of cell 12
-XF1   vdd vdd 0 0 vbp vbpc flush fine_in f1   t1   viltra_fine_cell
-XF2   vdd vdd 0 0 vbp vbpc flush f1      f2   t2   viltra_fine_cell
-XF3   vdd vdd 0 0 vbp vbpc flush f2      f3   t3   viltra_fine_cell
-XF4   vdd vdd 0 0 vbp vbpc flush f3      f4   t4   viltra_fine_cell
-XF5   vdd vdd 0 0 vbp vbpc flush f4      f5   t5   viltra_fine_cell
-XF6   vdd vdd 0 0 vbp vbpc flush f5      f6   t6   viltra_fine_cell
-XF7   vdd vdd 0 0 vbp vbpc flush f6      f7   t7   viltra_fine_cell
-XF8   vdd vdd 0 0 vbp vbpc flush f7      f8   t8   viltra_fine_cell
-XF9   vdd vdd 0 0 vbp vbpc flush f8      f9   t9   viltra_fine_cell
-XF10  vdd vdd 0 0 vbp vbpc flush f9      f10  t10  viltra_fine_cell
-XF11  vdd vdd 0 0 vbp vbpc flush f10     f11  t11  viltra_fine_cell
-XF12  vdd vdd 0 0 vbp vbpc flush f11     f12  t12  viltra_fine_cell
-XF13  vdd vdd 0 0 vbp vbpc flush f12     f13  t13  viltra_fine_cell
-XF14  vdd vdd 0 0 vbp vbpc flush f13     f14  t14  viltra_fine_cell
-XF15  vdd vdd 0 0 vbp vbpc flush f14     f15  t15  viltra_fine_cell
-XF16  vdd vdd 0 0 vbp vbpc flush f15     f16  t16  viltra_fine_cell
-XF17  vdd vdd 0 0 vbp vbpc flush f16     f17  t17  viltra_fine_cell
-XF18  vdd vdd 0 0 vbp vbpc flush f17     f18  t18  viltra_fine_cell
-XF19  vdd vdd 0 0 vbp vbpc flush f18     f19  t19  viltra_fine_cell
-XF20  vdd vdd 0 0 vbp vbpc flush f19     f20  t20  viltra_fine_cell
-XF21  vdd vdd 0 0 vbp vbpc flush f20     f21  t21  viltra_fine_cell
-XF22  vdd vdd 0 0 vbp vbpc flush f21     f22  t22  viltra_fine_cell
-XF23  vdd vdd 0 0 vbp vbpc flush f22     f23  t23  viltra_fine_cell
-XF24  vdd vdd 0 0 vbp vbpc flush f23     f24  t24  viltra_fine_cell
+XF1   vdd vdd 0 0 vbp vbpc vbn flush fine_in f1   t1   viltra_fine_cell
+XF2   vdd vdd 0 0 vbp vbpc vbn flush f1      f2   t2   viltra_fine_cell
+XF3   vdd vdd 0 0 vbp vbpc vbn flush f2      f3   t3   viltra_fine_cell
+XF4   vdd vdd 0 0 vbp vbpc vbn flush f3      f4   t4   viltra_fine_cell
+XF5   vdd vdd 0 0 vbp vbpc vbn flush f4      f5   t5   viltra_fine_cell
+XF6   vdd vdd 0 0 vbp vbpc vbn flush f5      f6   t6   viltra_fine_cell
+XF7   vdd vdd 0 0 vbp vbpc vbn flush f6      f7   t7   viltra_fine_cell
+XF8   vdd vdd 0 0 vbp vbpc vbn flush f7      f8   t8   viltra_fine_cell
+XF9   vdd vdd 0 0 vbp vbpc vbn flush f8      f9   t9   viltra_fine_cell
+XF10  vdd vdd 0 0 vbp vbpc vbn flush f9      f10  t10  viltra_fine_cell
+XF11  vdd vdd 0 0 vbp vbpc vbn flush f10     f11  t11  viltra_fine_cell
+XF12  vdd vdd 0 0 vbp vbpc vbn flush f11     f12  t12  viltra_fine_cell
+XF13  vdd vdd 0 0 vbp vbpc vbn flush f12     f13  t13  viltra_fine_cell
+XF14  vdd vdd 0 0 vbp vbpc vbn flush f13     f14  t14  viltra_fine_cell
+XF15  vdd vdd 0 0 vbp vbpc vbn flush f14     f15  t15  viltra_fine_cell
+XF16  vdd vdd 0 0 vbp vbpc vbn flush f15     f16  t16  viltra_fine_cell
+XF17  vdd vdd 0 0 vbp vbpc vbn flush f16     f17  t17  viltra_fine_cell
+XF18  vdd vdd 0 0 vbp vbpc vbn flush f17     f18  t18  viltra_fine_cell
+XF19  vdd vdd 0 0 vbp vbpc vbn flush f18     f19  t19  viltra_fine_cell
+XF20  vdd vdd 0 0 vbp vbpc vbn flush f19     f20  t20  viltra_fine_cell
+XF21  vdd vdd 0 0 vbp vbpc vbn flush f20     f21  t21  viltra_fine_cell
+XF22  vdd vdd 0 0 vbp vbpc vbn flush f21     f22  t22  viltra_fine_cell
+XF23  vdd vdd 0 0 vbp vbpc vbn flush f22     f23  t23  viltra_fine_cell
+XF24  vdd vdd 0 0 vbp vbpc vbn flush f23     f24  t24  viltra_fine_cell
 
 * multiplexer leaf on every tap
 XG1   0 t1   0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -159,10 +172,10 @@ XWF24  f24  0 cparasitic c=0.5f
 * Coarse chain
 * ------------------------------------------------------------------------------
 * Delay from cell 1 to cell 3, ramp slope of cell 2. Cell 4 loads cell 3.
-XC1     vdd vdd 0 0 vbp vbpc flush coarse_in c1 viltra_coarse_cell
-XC2     vdd vdd 0 0 vbp vbpc flush c1        c2 viltra_coarse_cell
-XC3     vdd vdd 0 0 vbp vbpc flush c2        c3 viltra_coarse_cell
-XC4     vdd vdd 0 0 vbp vbpc flush c3        c4 viltra_coarse_cell
+XC1     vdd vdd 0 0 vbp vbpc vbn flush coarse_in c1 viltra_coarse_cell
+XC2     vdd vdd 0 0 vbp vbpc vbn flush c1        c2 viltra_coarse_cell
+XC3     vdd vdd 0 0 vbp vbpc vbn flush c2        c3 viltra_coarse_cell
+XC4     vdd vdd 0 0 vbp vbpc vbn flush c3        c4 viltra_coarse_cell
 XWC1    c1 0 cparasitic c=0.5f
 XWC2    c2 0 cparasitic c=0.5f
 XWC3    c3 0 cparasitic c=0.5f
@@ -178,7 +191,7 @@ Vload   load_gate 0 dc 0.05 ac 1
 * idle cell, ramp held by Vramp
 * IN high turns the switch off. With IN low instead, the ramp capacitance came
 * out about 1 % higher at tt.
-XIDLE   vdd vdd 0 0 vbp vbpc 0 vdd idle_out idle_tap viltra_fine_cell
+XIDLE   vdd vdd 0 0 vbp vbpc vbn 0 vdd idle_out idle_tap viltra_fine_cell
 XGIDLE  0 idle_tap 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XWIT    idle_tap 0 cparasitic c=0.5f
 XWIO    idle_out 0 cparasitic c=0.5f
@@ -253,7 +266,7 @@ foreach name corner 1v08 1v32 0c 100c
     if cond eq 0
       tran 1n 700n 0 20n
     else
-      tran 1n 100n 0 20n
+      tran 1n 300n 0 20n
     end
     let half = rail/2
     let low  = 0.2*rail

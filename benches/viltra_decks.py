@@ -175,7 +175,7 @@ def bias_deck(temp, trim, enabled=True, vdd=None):
                     f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
                     f"XTEN en vbench 0 {'sg13g2_tiehi' if enabled else 'sg13g2_tielo'}\n",
                     trim_inputs(trim), "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
-                    "XCELL vdd vdd 0 0 vbp vbpc vdd vdd out tap viltra_fine_cell\n",
+                    "XCELL vdd vdd 0 0 vbp vbpc 0 vdd vdd out tap viltra_fine_cell\n",
                     ".control\nop\nprint all\n.endc\n.end\n"])
 
 
@@ -230,6 +230,9 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
         for cell in range(count):
             cells |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": ramp,
                       f"{line}.xcell{cell}.switch": f"{point['switch']:.6g}" if enabled else high}
+    # hold legs: VBN sits at 0.1 to 0.35 V over the corners when enabled (DC runs by hand)
+    cells |= {f"{line}.{node}": value for line in ("xfine", "xcoarse")
+              for node, value in (("hold_src", high), ("vbn", "0.25" if enabled else low))}
     cells |= {f"xfine.chain{cell}": rail for cell in range(256)}
     cells |= {f"t{tap}": rail for tap in range(256)}
     cells |= {f"xcoarse.stage{cell}": rail for cell in range(7)}

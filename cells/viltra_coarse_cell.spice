@@ -2,13 +2,18 @@
 * viltra_coarse_cell.spice  Fine cell with a large load capacitor
 * ==============================================================================
 
-.subckt viltra_coarse_cell VDD VDDL VSS VSSL VBP VBPC FLUSH IN OUT
+.subckt viltra_coarse_cell VDD VDDL VSS VSSL VBP VBPC VBN FLUSH IN OUT
 
 * Source and cascode, units U and C of the bias mirror
 XMsource  source VBP  VDD    VDD  sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* Ramp hold
+* The fine cell's sink, so that both lines lose the same share of the current
+* and the coarse-to-fine ratio does not move with it.
+XMhold    ramp   VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Load capacitor
 * About 70 fine delays a cell, so eight cells make the coarse line. The ramp is

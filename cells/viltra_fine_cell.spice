@@ -2,7 +2,7 @@
 * viltra_fine_cell.spice  Current-starved delay cell, falling edge delayed
 * ==============================================================================
 
-.subckt viltra_fine_cell VDD VDDL VSS VSSL VBP VBPC FLUSH IN OUT TAP
+.subckt viltra_fine_cell VDD VDDL VSS VSSL VBP VBPC VBN FLUSH IN OUT TAP
 
 * Source and cascode, units U and C of the bias mirror
 * The cascode is 1u/0.25u, a quarter of the area of a 2u/0.5u device at the
@@ -19,6 +19,15 @@ XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as
 * current. Without a keeper on the switch node, nothing charges a ramp ahead of
 * the edge while FLUSH is low.
 XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Ramp hold
+* A sink mirrored from the line's hold leg (VBN) holds a waiting ramp at VSS
+* against the leakage that charged idle ramps by 0.14 V in 0.9 us at ff, 100 C
+* and tripped them within 1.5 us. The leg's diode is 200 of
+* these, so it takes 1/200 of the cell's current during the ramp in every cell
+* of both lines, and the delay still follows the current. Long and narrow, so
+* it adds little to the ramp.
+XMhold    ramp   VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Load capacitor
 * About 8 fF in strong inversion from the ramp's start to past the trip point,
@@ -46,12 +55,13 @@ XMtapn    TAP    ramp VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as
 * after the selected tap never sees the edge. The series NMOS is wide and short,
 * so the trip point and the ramp load stay those of the plain cell.
 
-.subckt viltra_fine_cell_stop VDD VDDL VSS VSSL VBP VBPC FLUSH IN OUT TAP SEG
+.subckt viltra_fine_cell_stop VDD VDDL VSS VSSL VBP VBPC VBN FLUSH IN OUT TAP SEG
 
 XMsource  source VBP  VDD    VDD  sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMhold    ramp   VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMload    VDD    ramp VDD    VDD  sg13_lv_pmos w=0.7u  l=0.7u  ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 
 * gated output

@@ -168,9 +168,11 @@ it, and stands in ``signoff/pending`` until then.
        floated at 0.70 to 0.84 V, so the line had to flush itself at the PD
        release while the bias settled.
      - medium
-     - A flush device in every cell ties its ramp to VSSL while the line is
-       idle and in PD; the switch-node keeper that held the cascode's level
-       was removed with the cell's input reset (design notes, section 4.11). The trim decoder's rail and tap switch
+     - A flush device in every cell ties its ramp to VSSL between launches
+       and in PD, and a ramp hold keeps a waiting ramp at VSS during a launch
+       (design notes, section 4.13); the switch-node keeper that held the
+       cascode's level was removed with the cell's input reset (design
+       notes, section 4.11). The trim decoder's rail and tap switch
        gates are pulled low in PD, and a weak NMOS holds VDDL near VSS, so
        every node on VDDL sits near VSS; the operating point in PD, singular
        at ss, 27 °C before, converges. VSSL and the ramps float at the
@@ -201,13 +203,14 @@ it, and stands in ``signoff/pending`` until then.
        erred by 12 codes at ss.
      - high
      - Cells without input reset or switch-node keeper, a 1u/0.25u cascode, a
-       PMOS load and small output and tap inverters (design notes, section 4.11). b is
-       9.6, 13.3 and 18.8 % of τ at tt, ss and ff and up to 22.7 % at 1.08 V,
-       over the limit of 3 % (``cell_scaling`` pending). The launch span at
-       tt is 155.6 codes, codes 51.2 and 206.8 at 0 and 100 °C, with the
-       idle ramps' leakage at 100 °C in it (``idle_ramp_leakage`` pending).
+       PMOS load and small output and tap inverters (design notes, section
+       4.11), and ramp holds (section 4.13). b is 11.2, 13.9 and 19.5 % of τ
+       at tt, ss and ff and up to 23.6 % at 1.08 V, over the limit of 3 %
+       (``cell_scaling`` pending). The launch spans are 148.2, 139.8 and
+       151.2 codes at tt, ss and ff, and the supply sensitivity at tt is
+       0.0108 °C/mV.
      - ``cell`` bench at tt, ss, ff, 0 and 100 °C, 1.08 and 1.32 V; ``supply``
-       bench's launches at 0 and 100 °C
+       bench's launches at 0 and 100 °C and at 1.08, 1.2 and 1.32 V
    * - 21
      - A fine cell crossed cost 767,000 device evaluations (145,472 iterations
        × 4,302 PSP instances ÷ 816 cells), so every conversion row at every
@@ -252,7 +255,9 @@ it, and stands in ``signoff/pending`` until then.
        benches besides the conversions.
      - high
      - The cell budget is a quarter of the device evaluations per cell (missed,
-       ``sim_budget``); the shared pool of run slots is not built yet.
+       ``sim_budget``). The command benches' ngspice runs share five run
+       slots and signoff's own runs three cores, so at most eight run at
+       once. The conversions split into parallel steps are not built yet.
      - ``make bench``; CI wall time
    * - 27
      - b at 5 % of τ would leave the span under 140 codes, the trim
@@ -271,7 +276,7 @@ it, and stands in ``signoff/pending`` until then.
      - The ``cell`` bench fits three currents from 0.8 to 1.25 times nominal,
        each against the ramp slope measured in the same run, at the corner's
        point, at 1.08 and 1.32 V and at 0 and 100 °C, and prints the fit's
-       residual (at most 1.3 ps).
+       residual (at most 2.0 ps).
      - ``cell`` bench; tests of its measurement
    * - 29
      - The split-against-sequential check at tt, 27 °C alone would let
@@ -289,9 +294,24 @@ it, and stands in ``signoff/pending`` until then.
      - ``supply`` and ``noise`` benches' printed ``gain_lsb_per_c``; tests of
        ``code_gain``
 
+   * - 31
+     - Without the input reset nothing held a waiting cell's ramp during a
+       launch: leakage charged the idle ramps by 0.14 V in 0.9 µs at ff,
+       100 °C, the cells of the disabled segments tripped together at about
+       1.5 µs and the launches there stopped with "timestep too small"; at
+       tt, 100 °C the idle ramps drifted by 26 mV before the fine traversal.
+     - high
+     - A sink on every ramp, mirrored from a hold leg in each line that copies
+       the cell's source into 200 sinks, takes 1/200 of the cell's current and
+       holds an idle ramp at VSS (design notes, section 4.13).
+     - ``supply`` and ``noise`` benches' launches at ff, 100 °C; ``cell``
+       bench
+
 2 Findings rejected
 ===================
 
 Two claims of the first review did not hold. The mirror gate load is about
 6 pF, not 50 pF, and the master settles it well within 5 µs. Pull-down leakage
-is three decades below a cell current of about 4 µA.
+is three decades below a cell current of about 4 µA. That holds for the
+current during a ramp; over a launch the same leakage charged the idle ramps
+(finding 31).

@@ -13,6 +13,7 @@ CHAIN_WIRE   = "0.5f"
 COARSE_WIRE  = "1f"
 
 SUPPLIES = "VDD VDDL VSS VSSL VBP VBPC FLUSH"
+CELL_BIAS = "VDD VDDL VSS VSSL VBP VBPC VBN FLUSH"
 ROOT     = Path(__file__).resolve().parent.parent
 
 
@@ -34,6 +35,22 @@ def wrap(words, first, indent="+ ", width=100):
     return lines
 
 
+def hold_leg(cells):
+    """A cell unit into 200 copies of the cells' sink, diode-connected: VBN for the ramp holds.
+
+    The leg's source and cascode are the cells' own, at the cells' own bias, and
+    the diode is the cells' sink in parallel, so each sink takes 1/200 of a
+    cell's current at every corner, temperature and current (0.49 to 0.55 %
+    at tt, ss and ff, 0 and 100 C, 0.75 to 1.25 times the current; DC runs by
+    hand). A quarter-size source and a 7.5u-wide diode gave 0.3 to 1.3 %,
+    rising with the current.
+    """
+    return ["", f"* Hold leg: VBN for the ramp holds of the {cells} cells, off in PD with VBP",
+            "XMholds hold_src VBP  VDD      VDD sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u",
+            "XMholdc VBN      VBPC hold_src VDD sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u",
+            "XMholdd VBN      VBN  VSS      VSS sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=200"]
+
+
 def fine_line():
     taps  = [f"T{k}" for k in range(FINE_COUNT)]
     enables = [f"SEG{k}" for k in range(1, FINE_COUNT // SEGMENT)]
@@ -47,12 +64,13 @@ def fine_line():
         chain = f"chain{k}"
         segment = (k + 1) // SEGMENT
         if (k + 1) % SEGMENT == 0 and segment < FINE_COUNT // SEGMENT:
-            lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<8} {chain:<8} {tap:<4} SEG{segment:<2} "
+            lines.append(f"Xcell{k:<3} {CELL_BIAS} {previous:<8} {chain:<8} {tap:<4} SEG{segment:<2} "
                          "viltra_fine_cell_stop")
         else:
-            lines.append(f"Xcell{k:<3} {SUPPLIES} {previous:<8} {chain:<8} {tap:<4}       viltra_fine_cell")
+            lines.append(f"Xcell{k:<3} {CELL_BIAS} {previous:<8} {chain:<8} {tap:<4}       viltra_fine_cell")
         previous = chain
 
+    lines += hold_leg(FINE_COUNT)
     lines += ["", "* Tap and chain wires"]
     for k, tap in enumerate(taps):
         lines.append(f"Xwire{k:<3} {tap:<4} VSS cparasitic c={TAP_WIRE}")
@@ -72,9 +90,10 @@ def coarse_line():
     previous = "IN"
     for k in range(COARSE_COUNT):
         output = "OUT" if k == COARSE_COUNT - 1 else f"stage{k}"
-        lines.append(f"Xcell{k:<2} {SUPPLIES} {previous:<7} {output:<7} viltra_coarse_cell")
+        lines.append(f"Xcell{k:<2} {CELL_BIAS} {previous:<7} {output:<7} viltra_coarse_cell")
         previous = output
 
+    lines += hold_leg(COARSE_COUNT)
     lines += ["", "* Stage wires"]
     for k in range(COARSE_COUNT - 1):
         lines.append(f"Xwire{k:<2} stage{k:<2} VSS cparasitic c={COARSE_WIRE}")

@@ -218,7 +218,7 @@ The designs tried, on a chain of 40 fine cells fed by the real mirror at 0.8, 1 
 | 9: 8 with the output NMOS 0.15u/0.5u (the cell now) | 1.535 | 9.3 | 126.8 | −0.246 |
 | 10: 8 with the output NMOS 0.15u/1u | | 11.8 | | −0.158 |
 
-Removing the reset and the keeper halved b, and the short cascode cut it by a further third, but the half-micron output NMOS that holds the supply coefficient (section 4.12) gives some of that back. The `cell` bench (`make blocks`) measures the cell against the cell current measured in the same run, the ramp's slope, with the bias core and the real mirror: 24 fine cells and 4 coarse cells, τ from cell 8 to cell 20, at three currents, at the corner's own point and at 1.08 and 1.32 V and at 0 and 100 °C (`signoff sim cell`, 2026-12-24, schematic):
+Removing the reset and the keeper halved b, and the short cascode cut it by a further third, but the half-micron output NMOS that holds the supply coefficient (section 4.12) gives some of that back. The `cell` bench (`make blocks`) measures the cell against the cell current measured in the same run, the ramp's slope, with the bias core and the real mirror: 24 fine cells and 4 coarse cells, τ from cell 8 to cell 20, at three currents, at the corner's own point and at 1.08 and 1.32 V and at 0 and 100 °C (`signoff sim cell`, 2026-12-24, schematic, before the ramp holds of section 4.13, which add a tenth device to each cell and give the figures there):
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -236,11 +236,11 @@ The fit's residual is at most 1.3 ps. The limit of 3 % is missed at every corner
 
 ### 4.12 Coarse cell and supply
 
-The coarse cell follows the fine one: no keeper or reset, the short cascode, and a ramp that is a PMOS load of 8u/8.2u alone, whose b is 1.9 to 3.2 % of its delay (table of section 4.11). Its output NMOS sets most of the supply sensitivity, since the coarse line holds about 85 % of the delay. With the NMOS at 0.3u/0.8u the supply bench gave equivalent codes 88.25, 86.22 and 80.83 at 1.08, 1.20 and 1.32 V and 0.0310 °C/mV at tt (run by hand, schematic), just over the limit: the trip point rose faster than VDD. Chains of coarse cells with ideal bias (tt, 1 ns largest step, runs by hand) gave τ per volt of −0.064 to −0.014 at an NMOS length of 0.3 µm, +0.021 to +0.057 at 0.5, +0.085 to +0.113 at 0.8 and +0.109 to +0.134 at 1.0 µm, across the currents. At 0.5 µm the supply bench gives 87.36, 89.52 and 88.05 and 0.0116 °C/mV (`signoff sim supply --corner tt`, 2026-12-24, schematic), inside the limit of 0.03 and just over the aim of 0.01.
+The coarse cell follows the fine one: no keeper or reset, the short cascode, and a ramp that is a PMOS load of 8u/8.2u alone, whose b is 1.9 to 3.2 % of its delay (table of section 4.11). Its output NMOS sets most of the supply sensitivity, since the coarse line holds about 85 % of the delay. With the NMOS at 0.3u/0.8u the supply bench gave equivalent codes 88.25, 86.22 and 80.83 at 1.08, 1.20 and 1.32 V and 0.0310 °C/mV at tt (run by hand, schematic), just over the limit: the trip point rose faster than VDD. Chains of coarse cells with ideal bias (tt, 1 ns largest step, runs by hand) gave τ per volt of −0.064 to −0.014 at an NMOS length of 0.3 µm, +0.021 to +0.057 at 0.5, +0.085 to +0.113 at 0.8 and +0.109 to +0.134 at 1.0 µm, across the currents. At 0.5 µm the supply bench gave 87.36, 89.52 and 88.05 and 0.0116 °C/mV (`signoff sim supply --corner tt`, 2026-12-24, schematic), inside the limit of 0.03 and just over the aim of 0.01; with the ramp holds of section 4.13 it gives 0.0108 °C/mV.
 
-The coarse-to-fine ratio is 63.0, 71.2 and 75.1 at ss, tt and ff, a spread of 19 %, where M' within 517 ± 10 at every corner allows 4 % with one count and load. No coarse count or load places all three corners in that window, so `coarse_window` stays in the pending list. The trim search measures M' on the corner's own launches, so the codes follow from the measured M' wherever it falls.
+The coarse-to-fine ratio was 63.0, 71.2 and 75.1 at ss, tt and ff before the ramp holds and is 63.5, 71.8 and 74.5 with them (section 4.13), a spread of 17 to 19 %, where M' within 517 ± 10 at every corner allows 4 % with one count and load. No coarse count or load places all three corners in that window, so `coarse_window` stays in the pending list. The trim search measures M' on the corner's own launches, so the codes follow from the measured M' wherever it falls.
 
-### 4.13 Idle ramps charged by leakage
+### 4.13 Idle ramps charged by leakage, and the ramp holds
 
 Without the input reset, nothing holds a waiting cell's ramp while FLUSH is low: the switch's off current flows through the cascode, which the idle switch node keeps at the edge of conduction, into the ramp. In a copy of the `supply` bench's launch at ff, 100 °C on trim tap 6 with every node saved (run by hand, 2026-12-24, schematic), the ramps of the cells not yet reached rose from 0 V at the launch to 0.14 V at 0.9 µs, when the edge reached cell 90, and the 160 cells of the disabled segments crossed their trip point together at about 1.5 µs, where the run stopped with "timestep too small". So the `supply` bench stops at ff, and the `noise` bench's gain launch at ff, 100 °C stops likewise. In a copy at tt, 100 °C the idle ramps rose from −28 mV at 0.3 µs to −2 mV at 0.9 µs, about a twentieth of the trip point's 0.6 V when the fine traversal runs; no run at 27 °C has shown the drift there, so part of the codes' rise from 27 to 100 °C, and of the span of 155.6 codes at tt (section 4.12), comes from leakage and is not separated yet.
 
@@ -252,7 +252,54 @@ Two changes were tried in copies of the ff, 100 °C launch (runs by hand, 2026-1
 | Switch 0.15u/0.13u, flush 0.6u | 0.050 V | ran through |
 | Flush 1.2u | 0.089 V | ran through |
 
-Neither holds the ramp: a drift under about 3 mV in a microsecond, a half per cent of the trip point, needs about fifty times less net current into an idle ramp, and a longer switch that would cut its off current would, by estimate and not by a run, drop 0.2 to 0.4 V at ff's cell current. A hold that does not add a delay of its own is a sink on each ramp that draws a fixed share of the cell's own current, for example the flush device with its gate held at a mirrored bias instead of ground while FLUSH is low, so that it holds an idle ramp against leakage and takes the same fraction of every cell's current. It is not built yet (`idle_ramp_leakage` in the pending list).
+Neither holds the ramp: a drift under about 3 mV in a microsecond, a half per cent of the trip point, needs about fifty times less net current into an idle ramp, and a longer switch that would cut its off current would, by estimate and not by a run, drop 0.2 to 0.4 V at ff's cell current.
+
+**The ramp holds.** Every fine and coarse cell now has a sink on its ramp, a 0.15u/4u NMOS to VSS with its gate on VBN, and each line has one hold leg that makes VBN: a cell's own source and cascode, on VBP and VBPC, into 200 of those sinks in parallel, diode-connected. Each sink can therefore take 1/200 of a cell's current, about 40 nA at tt and 75 nA at ff, 27 °C, against the few nA of leakage into an idle ramp; at tt, 27 °C it holds an idle ramp 0.6 mV above VSS (copy of the `cell` bench's deck, by hand). During a ramp it takes that share of the cell's current, the same in both lines, so the coarse-to-fine ratio does not move with it. In PD the leg is off with VBP, VBN falls to VSS and the sinks are off. The leg adds one unit of current to each line, about 16 µA at tt, or 20 µW.
+
+The share was set on DC runs by hand of a unit, a leg and one sink at 0.3 V (tt, ss and ff at 0 and 100 °C, 6 to 10 µA into the master, cascode bias fixed at 0.45 V, 2026-12-24, schematic):
+
+| Leg | Sink's share of the unit current | Change from 6 to 10 µA |
+|---|---|---|
+| Quarter-size source 0.5u/1u, diode 7.5u/4u | 0.31 to 1.30 % over the corners | +29 % at tt |
+| Quarter-size source, diode 50 × 0.15u/4u | 0.65 to 1.02 % | +32 % at tt |
+| Cell's own source, diode 200 × 0.15u/4u (chosen) | 0.49 to 0.55 % | −0.7 % at tt, 0 °C; −3.9 % at ff, 100 °C |
+
+Only a leg that copies the cell's own source and a diode that copies the sink track each other; the narrow sink against a wide diode, and a quarter-size source, changed their ratio with the current, which would have added a delay that does not follow it.
+
+In the copy of the `supply` bench's launch at ff, 100 °C the run now goes through, and the `supply` bench's launches at 0 and 100 °C give the spans below, trim set at 27 °C on each corner's chosen tap (`signoff sim supply --corner tt`, `ss` and `ff`, 2026-12-24, schematic):
+
+| Corner | Tap | Equivalent code at 0 °C | at 100 °C | Span | Gain (LSB/°C) | Supply (°C/mV) |
+|---|---|---|---|---|---|---|
+| tt | 3 | 49.30 | 197.51 | 148.2 | 1.482 | 0.0108 |
+| ss | 0 | 67.00 | 206.77 | 139.8 | 1.398 | 0.0841 |
+| ff | 6 | 45.27 | 196.45 | 151.2 | 1.512 | 0.0179 |
+
+Without the holds the span at tt was 155.6 codes, with the idle ramps drifting by about 26 mV before the fine traversal at 100 °C; the holds took that part out. At tt the supply bench's codes are 85.70, 87.63 and 85.95 at 1.08, 1.20 and 1.32 V.
+
+The holds moved the cell's b. In the `cell` bench the fine chain had started with FLUSH's fall, which kicks every idle ramp about 22 mV below VSS; without holds the ramps stayed there, and with them they came back to −8 mV some 20 ns after the edge, so the chain crossed cells whose start moved with the time since the edge. The fine chain now starts 200 ns after FLUSH falls, as the fine line starts after the coarse line's 0.6 to 1 µs. On copies of the bench's deck at tt (runs by hand, 2026-12-24, schematic), with the fine chain started late:
+
+| Ramp hold | τ (ns) | b (ps) | b (% of τ) |
+|---|---|---|---|
+| None (VBN at VSS) | 1.524 | 146.7 | 9.62 |
+| Sink 1/200 (chosen) | 1.501 | 168.2 | 11.21 |
+| Sink 1/400 | 1.490 | 167.5 | 11.24 |
+| Sink 1/200 in series with an NMOS on IN, so that it draws nothing during the ramp | 1.553 | 163.2 | 10.50 |
+
+The share does not set the rise of b, since half the share gives the same b, and a hold that draws nothing during the ramp gives most of it too. What changed is where the ramp starts: without a hold it starts 22 mV below VSS, and that start shortens b by about 20 ps, for reasons not traced. In the macro that start was never fixed: it drifted with the time since FLUSH's fall and with leakage, from −28 mV to −2 mV between 0.3 and 0.9 µs at tt, 100 °C, so the bench's b without holds described no cell of the macro either. The `cell` bench with the holds (`signoff sim cell`, 2026-12-24, schematic):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| τ (ns) | 1.501 | 2.192 | 0.980 |
+| b (% of τ) at the corner's point | 11.21 | 13.88 | 19.48 |
+| b at 1.08 / 1.32 V | 14.82 / 7.57 | 13.88 / 7.20 | 23.56 / 19.48 |
+| b at 0 / 100 °C | 9.20 / 17.72 | 13.88 / 20.22 | 7.55 / 19.48 |
+| Worst b | 17.72 | 20.22 | 23.56 |
+| τ per volt of VDD | −0.206 | −0.401 | −0.099 |
+| Load's share of the ramp capacitance, worst (%) | 41.2 | 35.6 | 41.5 |
+| Accepted, rejected steps and iterations per fine cell crossed | 25.1 / 11.5 / 120 | 28.8 / 13.3 / 136 | 19.3 / 7.9 / 88.8 |
+| Coarse-to-fine ratio, b of the coarse cell (%) | 71.8, 2.90 | 63.5, 3.78 | 74.5, 2.94 |
+
+b is over the limit of 3 % at every corner, as before, and stays in the pending list as `cell_scaling`.
 
 ## 5 MUX and comparator
 

@@ -69,7 +69,7 @@ The architecture budgets a conversion at a quarter of 767,000 device evaluations
    | Launch, now | 392 | 4,055 | 1,767 | 18,486 | 3,710 | 96 | 714,000 |
    | Conversion, now (code 90) | 3,430 | 39,037 | 15,401 | 171,420 | 3,684 | 816 | 774,000 |
 
-   The instances fell by 14 %, and the 5 ns step's quiet steps (7,580 more accepted steps) took it back. The budget of 191,750 stays open as `sim_budget` in the pending list: a cell's steps follow its output and tap edges, which the cells of section 4.11 keep, and a quarter needs either fewer cells simulated, which the conversions split into their steps address, or fewer steps a cell than any design of section 4.11 gave.
+   The instances fell by 14 %, and the 5 ns step's quiet steps (7,580 more accepted steps) took it back. The ramp holds of section 4.13 add a device to each cell and a leg to each line, 3,954 PSP instances in the conversion: `make bench` then gave 407 CPU-s, 3,988 accepted steps, 18,141 iterations and 752,000 evaluations per cell for the launch, and 3,824 CPU-s, 38,582 accepted steps, 169,722 iterations and 822,000 evaluations per cell for the conversion (code 87; same command, 2026-12-24, schematic, beside up to four runs by hand). The budget of 191,750 stays open as `sim_budget` in the pending list: a cell's steps follow its output and tap edges, which the cells of section 4.11 keep, and a quarter needs either fewer cells simulated, which the conversions split into their steps address, or fewer steps a cell than any design of section 4.11 gave.
 
 Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. On a chain of 64 fine cells with ideal bias (tt, 27 °C, `chgtol=1e-17`, run by hand), the cells' tap inverters account for about a third of that: without them the traversal took 1,351 accepted steps and 7,112 iterations against 1,777 and 8,955, and 17.3 CPU-s against 27.5, since their fast edges on small nodes set the step as much as the chain's own. Taps of 0.26 µm length instead of 0.13 µm gave 8,024 iterations but a 7.7 % longer τ. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. Holding the tap inverters still outside the selected segment does not give it either. In a copy of that chain with 2 fF on every tap, the tap NMOS sources of the first 48 cells were tied to VDD, as a per-segment rail would hold them (run by hand, tt, 27 °C, 150 ns, schematic): 2,517 accepted steps and 8,035 iterations against 2,997 and 9,689 with every tap active, 17 % fewer, and the edge reached cell 47 0.7 ns (0.9 %) sooner, since an idle tap NMOS loads the ramp less than a switching one. Gated cells before the selected segment would then be faster than the cells within it, an error of about 1.5 LSB at code 180, and the saving is under a fifth, so the taps stay as they are. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. A run of `.ci/run` on a clean clone that held the conversions at 0, 27 and 100 °C at tt, without the wake run, with the one at 100 °C started beside the trim launch and a 160-minute limit on a run, gave codes 65, 92 and 180, valid, and a resolution of 0.870 °C/LSB (schematic), but it took 151 minutes, the conversion at 100 °C alone 9,034 CPU-s, over CI's 120-minute bound. CI then ran the conversions at 0 and 27 °C and the wake run at tt. That plan had taken 66 minutes once, but the next run of `.ci/run` on a clean clone failed after 6,922 s, at the `convert` bench's 115-minute limit: the wake run crawled through PD on the trim decoder of that revision (section 3.6). On this machine the same bench (`signoff sim convert --corner tt`, 2026-12-23, schematic) took 4,025 CPU-s at 0 °C and 4,258 at 27 °C, against 3,322 and 3,546 in the 151-minute run, and its wake run did not finish within the 110-minute limit of a run. Four conversions side by side leave CI little margin under its bound even without the crawl. CI now runs the convert bench's plan `ci`: the trim launch, the settled conversion at 27 °C and the control's own conversion, for the code at 27 °C and the active power. The plan `all` (`make convert-all`) adds the conversions at 0 and 100 °C and the wake run, by hand, and the rows that need them stay in the pending list with its figures. The conversions now start on the middle trim tap beside the trim launch and are kept when the search picks that tap, which it does at tt, so the bench no longer waits for the launch: a run of `.ci/run` on a clean clone took 4,101 s against 4,603 s with the launch first (2026-12-24, each beside runs by hand, schematic).
 

@@ -13,7 +13,7 @@ XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 ad=0.204p as
 * Ramp hold
 * The fine cell's sink, so that both lines lose the same share of the current
 * and the coarse-to-fine ratio does not move with it.
-XMhold    ramp   VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMhold    ramp   VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Load capacitor
 * About 70 fine delays a cell, so eight cells make the coarse line. The ramp is

@@ -267,8 +267,8 @@ it, and stands in ``signoff/pending`` until then.
        fixed path, D = A/I + B, from launches on two taps and predicts every
        tap from them; it launches on two more taps and prints the
        prediction's error. b itself stays over 3 % (``cell_scaling``).
-     - ``convert`` bench's ``trim_error_lsb`` at tt, ss and ff (0.59 LSB at
-       ss); tests of the prediction
+     - ``convert`` bench's ``trim_error_lsb`` at tt, ss and ff (at most
+       0.51 LSB, at ss); tests of the prediction
    * - 28
      - b from two currents against the nominal ratio amplifies the ratio's
        error about six times and cannot show b's supply coefficient.
@@ -290,7 +290,7 @@ it, and stands in ``signoff/pending`` until then.
      - medium
      - Both benches launch at 0 and 100 °C on the chosen tap and refer
        through the gain measured there; the first-order gain is printed as a
-       comment only. At tt the gain is 1.556 LSB/°C.
+       comment only. At tt the gain is 1.482 LSB/°C.
      - ``supply`` and ``noise`` benches' printed ``gain_lsb_per_c``; tests of
        ``code_gain``
 

@@ -242,7 +242,7 @@ The coarse-to-fine ratio was 63.0, 71.2 and 75.1 at ss, tt and ff before the ram
 
 ### 4.13 Idle ramps charged by leakage, and the ramp holds
 
-Without the input reset, nothing holds a waiting cell's ramp while FLUSH is low: the switch's off current flows through the cascode, which the idle switch node keeps at the edge of conduction, into the ramp. In a copy of the `supply` bench's launch at ff, 100 °C on trim tap 6 with every node saved (run by hand, 2026-12-24, schematic), the ramps of the cells not yet reached rose from 0 V at the launch to 0.14 V at 0.9 µs, when the edge reached cell 90, and the 160 cells of the disabled segments crossed their trip point together at about 1.5 µs, where the run stopped with "timestep too small". So the `supply` bench stops at ff, and the `noise` bench's gain launch at ff, 100 °C stops likewise. In a copy at tt, 100 °C the idle ramps rose from −28 mV at 0.3 µs to −2 mV at 0.9 µs, about a twentieth of the trip point's 0.6 V when the fine traversal runs; no run at 27 °C has shown the drift there, so part of the codes' rise from 27 to 100 °C, and of the span of 155.6 codes at tt (section 4.12), comes from leakage and is not separated yet.
+Without the input reset, nothing held a waiting cell's ramp while FLUSH was low: the switch's off current flowed through the cascode, which the idle switch node keeps at the edge of conduction, into the ramp. In a copy of the `supply` bench's launch at ff, 100 °C on trim tap 6 with every node saved (run by hand, 2026-12-24, schematic), the ramps of the cells not yet reached rose from 0 V at the launch to 0.14 V at 0.9 µs, when the edge reached cell 90, and the 160 cells of the disabled segments crossed their trip point together at about 1.5 µs, where the run stopped with "timestep too small". So the `supply` bench stopped at ff, and the `noise` bench's gain launch at ff, 100 °C likewise. In a copy at tt, 100 °C the idle ramps rose from −28 mV at 0.3 µs to −2 mV at 0.9 µs, about a twentieth of the trip point's 0.6 V when the fine traversal runs; so part of the codes' rise from 27 to 100 °C, and of the span of 155.6 codes at tt (section 4.12), came from leakage. The ramp holds below remove it.
 
 Two changes were tried in copies of the ff, 100 °C launch (runs by hand, 2026-12-24, schematic):
 
@@ -254,7 +254,9 @@ Two changes were tried in copies of the ff, 100 °C launch (runs by hand, 2026-1
 
 Neither holds the ramp: a drift under about 3 mV in a microsecond, a half per cent of the trip point, needs about fifty times less net current into an idle ramp, and a longer switch that would cut its off current would, by estimate and not by a run, drop 0.2 to 0.4 V at ff's cell current.
 
-**The ramp holds.** Every fine and coarse cell now has a sink on its ramp, a 0.15u/4u NMOS to VSS with its gate on VBN, and each line has one hold leg that makes VBN: a cell's own source and cascode, on VBP and VBPC, into 200 of those sinks in parallel, diode-connected. Each sink can therefore take 1/200 of a cell's current, about 40 nA at tt and 75 nA at ff, 27 °C, against the few nA of leakage into an idle ramp; at tt, 27 °C it holds an idle ramp 0.6 mV above VSS (copy of the `cell` bench's deck, by hand). During a ramp it takes that share of the cell's current, the same in both lines, so the coarse-to-fine ratio does not move with it. In PD the leg is off with VBP, VBN falls to VSS and the sinks are off. The leg adds one unit of current to each line, about 16 µA at tt, or 20 µW.
+**The ramp holds.** Every fine and coarse cell now has a sink on its ramp, a 0.15u/4u NMOS to VSSL with its gate on VBN, and each line has one hold leg that makes VBN: a cell's own source and cascode, on VBP and VBPC, into 200 of those sinks in parallel, diode-connected. Each sink can therefore take 1/200 of a cell's current, about 40 nA at tt and 75 nA at ff, 27 °C, against the few nA of leakage into an idle ramp; at tt, 27 °C it holds an idle ramp 0.6 mV above VSS (copy of the `cell` bench's deck, by hand). During a ramp it takes that share of the cell's current, the same in both lines, so the coarse-to-fine ratio does not move with it. In PD the leg is off with VBP, VBN falls to VSS and the sinks are off. The leg adds one unit of current to each line, about 16 µA at tt: the active power rose from 35.1 to 45.9 µW (CI runs on a clean clone, 2026-12-24, schematic).
+
+The sinks' sources were on VSS at first. In PD the ramps float with VSSL at about 0.77 V at ff, 100 °C (section 3.7), and the 264 sinks, with their gates at VSS, leaked them to VSS: the `standby` row failed at 1.045 µA in a run of `.ci/run` on a clean clone (2026-12-24, schematic). On VSSL, which floats with the ramps in PD, the sinks carry no standby current, and `standby` gives 0.742 µA at ff, against 0.741 µA before the holds (`signoff sim standby --corner ff`, same day). In a conversion VSSL is VSS through the footer. The runs by hand in this section, the `cell` bench, where VSSL is VSS, and `make bench` ran with the sources on VSS; the rows that CI measures come from CI's own run.
 
 The share was set on DC runs by hand of a unit, a leg and one sink at 0.3 V (tt, ss and ff at 0 and 100 °C, 6 to 10 µA into the master, cascode bias fixed at 0.45 V, 2026-12-24, schematic):
 

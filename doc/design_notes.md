@@ -276,7 +276,7 @@ In the copy of the `supply` bench's launch at ff, 100 °C the run now goes throu
 | ss | 0 | 67.00 | 206.77 | 139.8 | 1.398 | 0.0841 |
 | ff | 6 | 45.27 | 196.45 | 151.2 | 1.512 | 0.0179 |
 
-Without the holds the span at tt was 155.6 codes, with the idle ramps drifting by about 26 mV before the fine traversal at 100 °C; the holds took that part out. At tt the supply bench's codes are 85.70, 87.63 and 85.95 at 1.08, 1.20 and 1.32 V.
+Without the holds the span at tt was 155.6 codes, with the idle ramps drifting by about 26 mV before the fine traversal at 100 °C; the holds took that part out. At tt the supply bench's codes are 85.70, 87.63 and 85.95 at 1.08, 1.20 and 1.32 V. These runs had the holds' sinks on VSS; with them on VSSL the CI run on a clean clone (2026-12-25, schematic) gave 0.01104 °C/mV at tt, noise of 0.231, 0.231 and 0.226 °C rms, and trim errors of 0.415 and −0.107 codes on taps 1 and 6 at tt.
 
 The holds moved the cell's b. In the `cell` bench the fine chain had started with FLUSH's fall, which kicks every idle ramp about 22 mV below VSS; without holds the ramps stayed there, and with them they came back to −8 mV some 20 ns after the edge, so the chain crossed cells whose start moved with the time since the edge. The fine chain now starts 200 ns after FLUSH falls, as the fine line starts after the coarse line's 0.6 to 1 µs. On copies of the bench's deck at tt (runs by hand, 2026-12-24, schematic), with the fine chain started late:
 

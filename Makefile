@@ -9,7 +9,7 @@ BUILD       = build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl netlists logic convert convert-all bench blocks pytest signoff test clean
+.PHONY: all ctrl netlists logic convert bench blocks pytest signoff test clean
 
 all: ctrl netlists
 
@@ -51,16 +51,10 @@ netlists:
 # Benches and sign-off
 # ------------------------------------------------------------------------------
 
-convert: ctrl
-	signoff sim signoff/viltra.toml convert --corner tt
-
-# every conversion of the specification at one corner (CORNER=tt, ss or ff):
-# 0, 27 and 100 C and the wake run. Under signoff a run stops at 110 minutes,
-# and the conversion at 100 C takes about two and a half CPU-hours at tt, so it
-# does not finish here (design notes, section 2.6).
+# every conversion of the specification at one corner (CORNER=tt, ss or ff)
 CORNER ?= tt
-convert-all: ctrl
-	VILTRA_PLAN=all signoff sim signoff/viltra.toml convert --corner $(CORNER)
+convert: ctrl
+	signoff sim signoff/viltra.toml convert --corner $(CORNER)
 
 # CPU time, steps, iterations and device evaluations per fine cell crossed of one
 # launch and one conversion at tt
@@ -77,9 +71,10 @@ pytest:
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
-	# three cores for signoff's own runs; the command benches' ngspice runs share
-	# five more slots (benches/viltra_decks.py), so at most eight are alive at once
-	signoff run -j 3 signoff/viltra.toml
+	# Four signoff jobs. The command benches' ngspice runs share the machine's
+	# eight with the deck runs of the jobs that are no command bench
+	# (benches/run_pool.py), so at most eight are alive at once.
+	VILTRA_SIGNOFF_JOBS=4 signoff run -j 4 signoff/viltra.toml
 
 test: all pytest signoff
 

@@ -19,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (KIT_CELLS, SELECTED_TAP, equivalent, header, launch_deck,  # noqa: E402
+from viltra_decks import (KIT_CELLS, LAUNCH_PRIORITY, SELECTED_TAP, equivalent, header, launch_deck,  # noqa: E402
                           operating_point, run, trim_inputs, trim_search)
 
 TRAVERSAL_S = 1e-6
@@ -81,7 +81,7 @@ def spectrum(path):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, _, predicted, _, m_prime, _ = trim_search(folder)
+    trim, _, predicted, _, m_prime, _, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
 
     def noise_run():
@@ -89,7 +89,8 @@ def main():
 
     def launch(temp):
         point = operating_point(folder, temp, trim)
-        return equivalent(run(folder / f"launch_{temp}c", launch_deck(temp, trim, SELECTED_TAP, point)))[0]
+        return equivalent(run(folder / f"launch_{temp}c", launch_deck(temp, trim, SELECTED_TAP, point),
+                                  priority=LAUNCH_PRIORITY))[0]
 
     # noise run and gain launches side by side
     with ThreadPoolExecutor(1 + len(measure.GAIN_TEMPS_C)) as pool:

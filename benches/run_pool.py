@@ -18,6 +18,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 POLL_S = 0.2
 
+# ngspice runs that the machine may have alive at once
+MACHINE_RUNS = 8
+
 
 class Stopped(RuntimeError):
     """A run stopped on request before its end, whose result is not wanted."""
@@ -58,18 +61,55 @@ def _waiters(where):
     return [path for *_, path in sorted(live)]
 
 
-def _take(where, slots, rank):
-    """A free slot, flock'ed, past the first `rank` free slots, which stay for the waiters ahead."""
-    free = 0
-    for number in range(slots):
-        handle = _try_lock(where / f"slot{number}", fcntl.LOCK_EX)
-        if handle is None:
+def _holders(where, limit):
+    """Pids of the processes holding slots among the first `limit`."""
+    pids = set()
+    for number in range(limit):
+        path = where / f"slot{number}"
+        probe = _try_lock(path, fcntl.LOCK_SH, "r")
+        if probe is not None:
+            probe.close()
             continue
-        if free == rank:
-            return number, handle
-        free += 1
-        handle.close()
-    return None
+        text = path.read_text().split() if path.exists() else []
+        pids.add(int(text[0]) if text else -1 - number)
+    return pids
+
+
+def _capacity(where, slots, waiters, limit):
+    """Slots that may be held now.
+
+    With VILTRA_SIGNOFF_JOBS set, signoff runs that many jobs, each a deck run
+    or a command bench. Every process that holds or waits for a slot is a
+    command bench taking one of those jobs, so the deck runs alive number at
+    most the jobs left over, and the benches may hold the rest of the
+    machine's runs.
+    """
+    jobs = os.environ.get("VILTRA_SIGNOFF_JOBS")
+    if not jobs:
+        return slots
+    pids = _holders(where, limit) | {int(path.read_text().split()[0]) for path in waiters}
+    return max(1, min(limit, MACHINE_RUNS - max(0, int(jobs) - len(pids))))
+
+
+def _take(where, capacity, rank, limit):
+    """A free slot, flock'ed, past the first `rank` free slots, which stay for the waiters ahead."""
+    free = []
+    for number in range(limit):
+        handle = _try_lock(where / f"slot{number}", fcntl.LOCK_EX)
+        if handle is not None:
+            free.append((number, handle))
+    held = limit - len(free)
+    chosen = free[rank] if held + rank < capacity and rank < len(free) else None
+    for item in free:
+        if item is not chosen:
+            item[1].close()
+    if chosen is None:
+        return None
+    chosen[1].seek(0)
+    chosen[1].truncate()
+    chosen[1].write(f"{os.getpid()}\n")
+    chosen[1].flush()
+    return chosen
 
 
 @contextmanager
@@ -85,6 +125,7 @@ def slot(priority, stop=None, slots=None, where=None):
     if slots < 1:
         raise ValueError(f"run slots must be at least 1, not {slots}")
     where.mkdir(parents=True, exist_ok=True)
+    limit = MACHINE_RUNS if os.environ.get("VILTRA_SIGNOFF_JOBS") else slots
 
     # ticket
     with _pool_lock(where):
@@ -99,7 +140,9 @@ def slot(priority, stop=None, slots=None, where=None):
     try:
         while True:
             with _pool_lock(where):
-                taken = _take(where, slots, _waiters(where).index(path))
+                waiters = _waiters(where)
+                capacity = _capacity(where, slots, waiters, limit)
+                taken = _take(where, capacity, waiters.index(path), limit)
                 if taken is not None or (stop is not None and stop.is_set()):
                     path.unlink()
                     break

@@ -17,14 +17,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import SELECTED_TAP, equivalent, launch_deck, operating_point, run, trim_search  # noqa: E402
+from viltra_decks import (LAUNCH_PRIORITY, SELECTED_TAP, equivalent, launch_deck, operating_point, run,  # noqa: E402
+                          trim_search)
 
 SUPPLIES = (1.08, 1.20, 1.32)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    trim, _, predicted, _, m_prime, _ = trim_search(folder)
+    trim, _, predicted, _, m_prime, _, _ = trim_search(folder)
     print(f"trim_tap = {trim}")
 
     # name: (temperature in C, supply in V or None for the corner's own)
@@ -33,7 +34,8 @@ def main():
 
     def launch(name, temp, vdd):
         point = operating_point(folder, temp, trim, vdd=vdd)
-        return equivalent(run(folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, point, vdd)))[0]
+        return equivalent(run(folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, point, vdd),
+                                  priority=LAUNCH_PRIORITY))[0]
 
     with ThreadPoolExecutor(len(points)) as pool:
         futures = {name: pool.submit(launch, name, temp, vdd) for name, (temp, vdd) in points.items()}

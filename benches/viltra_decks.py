@@ -8,19 +8,21 @@ so that the macro's current is read alone.
 """
 
 import fcntl
+import hashlib
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
-from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
+from run_pool import Stopped, slot  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -56,11 +58,15 @@ MAX_STEP_NS = 5
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
 RUN_LIMIT_S = 110 * 60
 
-# The benches' own ngspice runs share this many slots on the machine, held as
-# file locks, so that they and signoff's deck runs (at most three at once, from
-# the Makefile's signoff -j 3) keep at most eight ngspice runs alive.
-RUN_SLOTS = int(os.environ.get("VILTRA_RUN_SLOTS", "5"))
-SLOT_DIR = Path(os.environ.get("VILTRA_SLOT_DIR", "/tmp/viltra-run-slots"))
+# Logs of the decks that have run in this build
+CACHE_DIR = ROOT / "build" / "run-cache"
+
+# Run priorities, in about the fine cells that a run crosses: a coarse
+# traversal costs about a hundred. Bias points and the trim search gate every
+# later run of their bench, so they go first.
+COARSE_PRIORITY = 100
+LAUNCH_PRIORITY = COARSE_PRIORITY + 96
+GATE_PRIORITY = 10 ** 6
 
 TARGET_CODE = 83
 TRIM_TAPS = 8
@@ -266,44 +272,62 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
 # Runs
 # ------------------------------------------------------------------------------
 
-class Stopped(RuntimeError):
-    """A run stopped on request before its end, whose result is not wanted."""
+_INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
+
+
+def deck_key(text, files=()):
+    """A digest of a deck, of the files it includes and of the files copied beside it; comments do not count."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        found = _INCLUDE.match(line)
+        digest.update(hashlib.sha256(Path(found.group(1)).read_bytes()).digest() if found else line.encode())
+    for path in files:
+        digest.update(Path(path).name.encode() + hashlib.sha256(Path(path).read_bytes()).digest())
+    return digest.hexdigest()
 
 
 @contextmanager
-def run_slot(stop=None, slots=None, where=None):
-    """Hold one of the machine's run slots, waiting for a free one.
-
-    Raises Stopped if stop is set while waiting.
-    """
-    slots = RUN_SLOTS if slots is None else slots
-    where = SLOT_DIR if where is None else Path(where)
-    if slots < 1:
-        raise ValueError(f"run slots must be at least 1, not {slots}")
-    where.mkdir(parents=True, exist_ok=True)
-    while True:
-        for number in range(slots):
-            handle = open(where / f"slot{number}", "a")
+def _held(path, stop=None):
+    """An exclusive flock on path, polled so that stop can end the wait."""
+    with open(path, "a") as handle:
+        while True:
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                break
             except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield number
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        if stop is not None and stop.is_set():
-            raise Stopped("not started, its result is not wanted")
-        time.sleep(0.5)
+                if stop is not None and stop.is_set():
+                    raise Stopped("not started, its result is not wanted") from None
+                time.sleep(0.5)
+        yield
 
 
-def run(folder, text, files=(), stop=None):
-    """Run one deck in a run slot; see _run."""
-    with run_slot(stop):
-        return _run(folder, text, files, stop)
+def run(folder, text, files=(), stop=None, priority=0):
+    """Run one deck in a run slot, longest first by priority; see _run.
+
+    Benches run the same decks, the trim search above all, so a deck whose
+    text, included files and copied files match one that has already run in
+    this build is not run again: its log is used. A run of the same deck still
+    going in another bench is waited for.
+    """
+    CACHE_DIR.mkdir(parents=True, exist_ok=True)
+    key = deck_key(text, files)
+    with _held(CACHE_DIR / f"{key}.lock", stop):
+        done = CACHE_DIR / f"{key}.log"
+        if done.exists():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "deck.sp").write_text(text)
+            log = done.read_text()
+            (folder / "ngspice.log").write_text(log)
+            print(f"# {folder.name}: the same deck ran in {(CACHE_DIR / f'{key}.from').read_text().strip()}; "
+                  "its log is used", flush=True)
+            return log
+        with slot(priority, stop):
+            log = _run(folder, text, files, stop)
+        (CACHE_DIR / f"{key}.from").write_text(f"{folder}\n")
+        done.write_text(log)
+        return log
 
 
 def _run(folder, text, files=(), stop=None):
@@ -414,7 +438,7 @@ def conversion_deck(temp, trim, vvp, point, first_after_wake=False, trtol=7):
               "PD": first_after_wake, "START": False, **trim_levels(trim), **select_levels(0),
               **{name: False for name in outputs}}
     driven = ["CLK", "RST_N", "PD", "START", *trim_levels(trim)]
-    lines = [f"* viltra conversion at {temp} C{' after wake' if first_after_wake else ''}", header(temp),
+    lines = [f"* viltra conversion at {temp} C, trim {trim}{' after wake' if first_after_wake else ''}", header(temp),
              netlist(), f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG, cosim_control(vvp),
              clock(first_rise_ns), step_input("RST_N", first_rise_ns + 200.0, True),
              step_input("PD", wake_ns, False) if first_after_wake else level("PD", False),
@@ -422,14 +446,65 @@ def conversion_deck(temp, trim, vvp, point, first_after_wake=False, trtol=7):
              f".options {CONVERSION_OPTIONS}\n", idle_nodesets(point, vdd, levels, driven=driven, loaded=outputs),
              ".control\n",
              "* XSPICE bridges would cut trtol from 7 to 1 and double the time steps\n", f"set xtrtol={trtol}\n",
-             "save " + " ".join(f"v({node})" for node in outputs) + " v(LAUNCH) i(Vdd)\n",
+             "save " + " ".join(f"v({node})" for node in outputs) + " v(LAUNCH) v(clki) v(xanalog.dly) i(Vdd)\n",
              f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
              f"meas tran first_launch when v(LAUNCH)={vdd / 2} rise=1\n",
              f"meas tran done_at when v(DONE)={vdd / 2} rise=1\n",
              "meas tran supply avg i(Vdd) from=$&first_launch to=$&done_at\n"]
+    # each step's launch, deciding clock edge and MUX edge, for its margin
+    for number in range(1, 9):
+        lines += [f"meas tran launch{number} when v(LAUNCH)={vdd / 2} rise={number}\n",
+                  f"meas tran clock{number} when v(clki)={vdd / 2} rise=1 td=$&launch{number}\n",
+                  f"meas tran mux{number} when v(xanalog.dly)={vdd / 2} rise=1 td=$&launch{number}\n"]
     lines += [f"meas tran {bit.lower()} find v({bit}) at={stop_ns - 10}n\n" for bit in CODE_BITS]
     lines += ["rusage all\n", "inventory\n", ".endc\n.end\n"]
     return "".join(lines)
+
+
+def step_deck(temp, trim, vvp, point, trial, bit, to_mux_edge=False, trtol=7):
+    """One SAR step from the settled macro, ending at its decision.
+
+    The control's RTL, set by the bench's wrapper to step `bit` of a conversion
+    on trial code `trial`, launches at the first rising CLK edge. Until the
+    wrapper's deposit at 1 ns the bridges give every output low, the level that
+    the operating point assumes. The run ends 20 ns after the clock edge that
+    decides the step. With to_mux_edge it goes on until the MUX output has
+    risen, so that a late step has a margin too, or until just before LAUNCH
+    would fall; it never reaches the flush.
+    """
+    vdd = corner_vdd()
+    half = vdd / 2
+    decide_ns = LAUNCH_NS + PERIOD_NS
+    stop_ns = LAUNCH_NS + 1.5 * PERIOD_NS - 10.0 if to_mux_edge else decide_ns + 20.0
+    outputs = CODE_BITS + ["DONE", "READY"]
+    levels = {"CLK": False, "EN": True, "LAUNCH": False, "PRE": False, "RST_N": True, "PD": False,
+              "START": False, **trim_levels(trim), **select_levels(0), **{name: False for name in outputs}}
+    driven = ["CLK", "RST_N", "PD", "START", *trim_levels(trim)]
+    control = cosim_control(vvp).replace("out_undef={vdd/2}", "out_undef=0")
+    lines = [f"* viltra step {bit} on trial code {trial} at {temp} C, trim {trim}", header(temp), netlist(),
+             f'.include "{os.path.expandvars(KIT_CELLS)}"\n', ANALOG, control,
+             clock(LAUNCH_NS), level("RST_N", True), level("PD", False), level("START", False),
+             trim_inputs(trim), loads(outputs), f".options {CONVERSION_OPTIONS}\n",
+             idle_nodesets(point, vdd, levels, driven=driven, loaded=outputs),
+             ".control\n", f"set xtrtol={trtol}\n",
+             "save v(LAUNCH) v(clki) v(xanalog.dly) v(DEC)\n",
+             f"stop when time > {decide_ns + 20.0}n when v(xanalog.dly) > {half}\n" if to_mux_edge else "",
+             f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
+             f"meas tran launch_at when v(LAUNCH)={half} rise=1\n",
+             f"meas tran clock_at when v(clki)={half} rise=2\n",
+             f"meas tran mux_at when v(xanalog.dly)={half} rise=1 td={LAUNCH_NS - 10.0}n\n",
+             f"meas tran decision find v(DEC) at={decide_ns + 20.0}n\n",
+             "rusage all\n", "inventory\n", ".endc\n.end\n"]
+    return "".join(lines)
+
+
+def build_step_control(folder, trial, bit):
+    """The wrapper's Icarus image for one step, named for the deck to copy."""
+    vvp = folder / f"step{bit}_{trial}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "viltra_step", f"-Pviltra_step.TRIAL={trial}",
+                    f"-Pviltra_step.BIT={bit}", "-o", str(vvp), str(ROOT / "rtl/viltra_ctrl.sv"),
+                    str(ROOT / "benches/viltra_step.sv")], check=True)
+    return vvp
 
 
 def control_deck():
@@ -480,18 +555,19 @@ def build_control(folder):
 def operating_point(folder, temp, trim, enabled=True, vdd=None):
     """The bias deck's operating point for a run at this temperature, trim and supply."""
     name = f"bias_{temp:g}c_trim{trim}{'' if enabled else '_pd'}{'' if vdd is None else f'_{vdd:.2f}v'}"
-    return bias_point(run(folder / name, bias_deck(temp, trim, enabled, vdd)))
+    return bias_point(run(folder / name, bias_deck(temp, trim, enabled, vdd), priority=GATE_PRIORITY))
 
 
-def launch_on_tap(folder, tap, point=None, temp=27):
+def launch_on_tap(folder, tap, point=None, temp=27, priority=LAUNCH_PRIORITY):
     """One launch on a trim tap: its equivalent code, τ and log."""
     point = point or operating_point(folder, temp, tap)
-    log = run(folder / f"launch_trim{tap}", launch_deck(temp, tap, SELECTED_TAP, point))
+    name = f"launch_trim{tap}" if temp == 27 else f"launch_{temp:g}c_trim{tap}"
+    log = run(folder / name, launch_deck(temp, tap, SELECTED_TAP, point), priority=priority)
     measured, tau = equivalent(log)
     return measured, tau, log
 
 
-def trim_search(folder, point=None, checks=()):
+def trim_search(folder, point=None, checks=(), priority=LAUNCH_PRIORITY):
     """Launches on two taps; every tap's equivalent code follows from τ = a/I + b.
 
     The launches on the middle tap and two string steps above it give the cell
@@ -503,7 +579,8 @@ def trim_search(folder, point=None, checks=()):
     """
     taps = FIT_TAPS + tuple(tap for tap in checks if tap not in FIT_TAPS)
     with ThreadPoolExecutor(len(taps)) as pool:
-        futures = {tap: pool.submit(launch_on_tap, folder, tap, point if tap == FIRST_TRIM else None)
+        futures = {tap: pool.submit(launch_on_tap, folder, tap, point if tap == FIRST_TRIM else None,
+                                    priority=priority)
                    for tap in taps}
         launches = {tap: future.result() for tap, future in futures.items()}
     fit = {tap: launches[tap][:2] for tap in FIT_TAPS}
@@ -518,4 +595,4 @@ def trim_search(folder, point=None, checks=()):
         print(f"trim_error_lsb = {max(abs(error) for error in errors.values()):.3f}")
     measured, tau, log = launches[FIRST_TRIM]
     offset = PERIOD_NS / tau - measured
-    return best, measured, predicted[best], tau, offset, measure.run_cost(log)
+    return best, measured, predicted[best], tau, offset, measure.run_cost(log), launches

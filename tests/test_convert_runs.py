@@ -1,12 +1,12 @@
 # ==============================================================================
-# test_convert_runs.py  Runs that are stopped, and the conversions started early
+# test_convert_runs.py  Runs, their reuse, and the convert bench's plan
 # ==============================================================================
-"""A stand-in ngspice (a shell script on PATH) lets these tests run without
-the kit: run() must return a clean log, fail on an error line, and stop on
-request; the convert bench must keep the conversions started on the middle
-tap when the search picks it, and stop and rerun them when it does not."""
+"""A stand-in ngspice (a shell script on PATH) lets the run tests go without
+the kit. The convert bench runs against a stand-in circuit whose launches and
+steps follow one equivalent code per temperature."""
 
 import os
+import re
 import sys
 import threading
 import time
@@ -18,16 +18,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import convert  # noqa: E402
 import viltra_decks as decks  # noqa: E402
+import viltra_sar as sar  # noqa: E402
+
+
+@pytest.fixture(autouse=True)
+def own_folders(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "CACHE_DIR", tmp_path / "cache")
+    monkeypatch.setenv("VILTRA_SLOT_DIR", str(tmp_path / "slots"))
 
 
 def fake_ngspice(tmp_path, monkeypatch, body):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     script = bin_dir / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.write_text("#!/bin/sh\necho run >> " + str(tmp_path / "calls") + "\n" + body + "\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
 
+
+def calls(tmp_path):
+    return len((tmp_path / "calls").read_text().split())
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
 
 def test_run_returns_log(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Total analysis time (seconds) = 1.5'")
@@ -52,55 +67,122 @@ def test_run_stops_on_request(tmp_path, monkeypatch):
     assert time.time() - started < 30
 
 
-def bench(tmp_path, monkeypatch, corner, plan, chosen):
-    """The convert bench with every run and measure replaced; the folders of the conversions that ran."""
-    finished = []
+def test_the_same_deck_runs_once(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'x = 1'")
+    included = tmp_path / "cells.spice"
+    included.write_text(".subckt a 1 2\n.ends\n")
+    deck = f'* first title\n.include "{included}"\nV1 1 0 1\n'
+    first = decks.run(tmp_path / "one", deck)
+    again = decks.run(tmp_path / "two", deck.replace("first title", "other title"))
+    assert first == again and calls(tmp_path) == 1
+    assert "the same deck ran in" in capsys.readouterr().out
+    assert (tmp_path / "two" / "ngspice.log").read_text() == first
 
-    def fake_run(folder, text, files=(), stop=None):
-        if folder.name.startswith("convert_") and folder.name.endswith(f"trim{decks.FIRST_TRIM}") \
-                and chosen != decks.FIRST_TRIM:
-            while not stop.is_set():
-                time.sleep(0.05)
-            raise decks.Stopped(folder.name)
-        finished.append(folder.name)
-        return f"supply = 5e-5\n* {folder.name.split('_')[1] if '_' in folder.name else folder.name}\n"
 
+def test_a_changed_include_runs_again(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'x = 1'")
+    included = tmp_path / "cells.spice"
+    included.write_text(".subckt a 1 2\n.ends\n")
+    deck = f'* title\n.include "{included}"\n'
+    decks.run(tmp_path / "one", deck)
+    included.write_text(".subckt a 1 2 3\n.ends\n")
+    decks.run(tmp_path / "two", deck)
+    assert calls(tmp_path) == 2
+
+
+def test_a_failed_run_is_not_reused(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such model'")
+    for name in ("one", "two"):
+        with pytest.raises(RuntimeError):
+            decks.run(tmp_path / name, "* deck\nV1 1 0 1\n")
+    assert calls(tmp_path) == 2
+
+
+# ------------------------------------------------------------------------------
+# Convert bench
+# ------------------------------------------------------------------------------
+
+TAU_NS = 1.5
+CLOCK_S = 1.1e-6
+
+
+def circuit(equivalents, whole_code=None, runs=None):
+    """A stand-in for run(): every launch and step follows equivalents {temperature: code} on the
+    middle trim tap, and each tap above it adds 8 codes."""
+    runs = [] if runs is None else runs
+
+    def run(folder, text, files=(), stop=None, priority=0):
+        runs.append(folder.name)
+        temp = float(re.search(r"^\.temp (\S+)", text, re.M).group(1))
+        tap = re.search(r"trim (\d)", text)
+        code = equivalents[temp] + 8 * (int(tap.group(1)) - decks.FIRST_TRIM if tap else 0)
+        cost = ("Total analysis time (seconds) = 1\nAccepted timepoints = 5\nRejected timepoints = 1\n"
+                "Total iterations = 10\nTransient iterations = 10\n")
+        if text.startswith("* viltra bias point"):
+            return ""
+        if text.startswith("* viltra launch"):
+            taps = "".join(f"fall{index} = {1e-7 + 8e-7 + index * TAU_NS * 1e-9}\n"
+                           for index in decks.TAPS_FOR_TAU)
+            check = 1e-7 + (1000 - (code - decks.SELECTED_TAP) * TAU_NS) * 1e-9
+            return f"clk1 = 1e-7\nclk2 = 1.1e-6\ncheck = {check}\n{taps}{cost}"
+        if text.startswith("* viltra step"):
+            trial = int(re.search(r"trial code (\d+)", text).group(1))
+            margin = (code - trial) * TAU_NS * 1e-9
+            log = f"launch_at = 1e-7\nclock_at = {CLOCK_S}\ndecision = {0.0 if margin > 0 else 1.2}\n{cost}"
+            return log + (f"mux_at = {CLOCK_S - margin}\n" if margin > -2e-8 else "")
+        if text.startswith("* viltra control"):
+            return f"supply = -1.5e-5\n{cost}"
+        result = sar.predicted_code(code) if whole_code is None or "after wake" in text else whole_code
+        bits = "".join(f"code{bit} = {1.2 if result >> bit & 1 else 0}\n" for bit in range(8))
+        steps = "".join(f"launch{number} = {number * 2e-6}\nclock{number} = {number * 2e-6 + 1e-6}\n"
+                        f"mux{number} = {number * 2e-6 + 1e-6 - (code - trial) * TAU_NS * 1e-9 + 3e-12}\n"
+                        for number, (_, trial) in enumerate(sar.conversion_steps(result), start=1))
+        return f"done_at = 2e-5\nsupply = -3e-5\n{bits}{steps}{cost}"
+    return run
+
+
+def bench(tmp_path, monkeypatch, corner, temp, run):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    monkeypatch.setattr(sys, "argv", ["convert.py", "--plan", plan])
-    monkeypatch.setattr(convert, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text("* corner\n.temp 27\n")
+    monkeypatch.setattr(decks, "run", run)
+    monkeypatch.setattr(convert, "run", run)
+    monkeypatch.setattr(decks, "bias_point", lambda log: {"vbp": 0.6, "vbpc": 0.4, "switch": 0.5})
     monkeypatch.setattr(convert, "build_control", lambda folder: folder / "ctrl.vvp")
-    monkeypatch.setattr(convert, "operating_point", lambda *args: {"vbp": 0.6})
-    monkeypatch.setattr(convert, "conversion_deck", lambda *args: "* conversion\n")
-    monkeypatch.setattr(convert, "control_deck", lambda: "* control\n")
-    monkeypatch.setattr(convert, "trim_search", lambda folder, point, checks=(): (chosen, 93.2, 90.0, 1.7, 491.0, {}))
-    codes = {"cold": 41, "room": 66, "hot": 150, "first": 66}
-    monkeypatch.setattr(convert, "code_of", lambda log, vdd: codes[log.split("* ")[-1].strip()])
-    monkeypatch.setattr(convert.measure, "run_cost", lambda log: {})
-    return finished
+    monkeypatch.setattr(convert, "build_step_control", lambda folder, trial, bit: folder / f"{bit}_{trial}.vvp")
 
 
-def test_early_conversions_kept_on_the_middle_tap(tmp_path, monkeypatch, capsys):
-    finished = bench(tmp_path, monkeypatch, "tt", "ci", decks.FIRST_TRIM)
+def figures(text):
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+
+
+def test_codes_rounds_and_equivalence_at_tt(tmp_path, monkeypatch, capsys):
+    bench(tmp_path, monkeypatch, "tt", 27, circuit({0.0: 45.3, 27.0: 83.6, 100.0: 193.5}))
     convert.main()
-    assert sorted(finished) == ["control", f"convert_room_trim{decks.FIRST_TRIM}"]
-    out = capsys.readouterr().out
-    assert "code_room = 66" in out and "were stopped" not in out
+    found = figures(capsys.readouterr().out)
+    assert (found["code_cold"], found["code_room"], found["code_hot"]) == ("45", "83", "193")
+    assert found["rounds_room"] == "1" and found["step_runs_room"] == "8"
+    assert found["valid"] == "1" and found["first_code_error_lsb"] == "0"
+    assert float(found["equivalence_margin_lsb"]) == pytest.approx(0.002, abs=1e-4)
+    assert float(found["resolution_c_per_lsb"]) == pytest.approx(100 / 148, abs=1e-4)
+    assert float(found["power_uw"]) == pytest.approx(54.0)
 
 
-def test_early_conversions_stopped_on_another_tap(tmp_path, monkeypatch, capsys):
-    finished = bench(tmp_path, monkeypatch, "ff", "all", 6)
-    convert.main()
-    assert sorted(finished) == ["convert_cold_trim6", "convert_first_trim6", "convert_hot_trim6",
-                                "convert_room_trim6"]
-    out = capsys.readouterr().out
-    assert f"conversions on trim tap {decks.FIRST_TRIM} were stopped" in out
-    assert "code_hot = 150" in out and "first_code_error_lsb = 0" in out
-
-
-def test_no_conversions_at_ss_in_plan_ci(tmp_path, monkeypatch):
-    finished = bench(tmp_path, monkeypatch, "ss", "ci", 1)
+def test_a_whole_conversion_that_differs_fails_the_bench(tmp_path, monkeypatch, capsys):
+    bench(tmp_path, monkeypatch, "tt", 27, circuit({0.0: 45.3, 27.0: 83.6, 100.0: 193.5}, whole_code=82))
     with pytest.raises(SystemExit):
         convert.main()
-    assert finished == []
+    assert "code_whole_room = 82" in capsys.readouterr().out
+
+
+def test_the_wake_run_converts_at_the_corners_own_temperature(tmp_path, monkeypatch, capsys):
+    runs = []
+    bench(tmp_path, monkeypatch, "ff", 100, circuit({0.0: 45.3, 27.0: 83.5, 100.0: 196.4}, runs=runs))
+    convert.main()
+    found = figures(capsys.readouterr().out)
+    assert found["code_first"] == found["code_hot"] == "196"
+    assert "wake_hot" in runs and "whole_room" not in runs and "power_uw" not in found

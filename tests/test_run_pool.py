@@ -2,6 +2,7 @@
 # test_run_pool.py  Order and limits of the shared run slots
 # ==============================================================================
 
+import os
 import subprocess
 import sys
 import threading
@@ -177,3 +178,44 @@ def test_a_killed_holder_frees_its_slot(tmp_path):
     with run_pool.slot(1, stop, slots=1, where=tmp_path) as number:
         assert number == 0
     timer.cancel()
+
+
+# ------------------------------------------------------------------------------
+# Share of the machine beside signoff's own jobs
+# ------------------------------------------------------------------------------
+
+def held_at_once(where, tries):
+    """Slots this process can hold at once, up to tries."""
+    stop = threading.Event()
+    stop.set()
+    held = []
+    try:
+        for _ in range(tries):
+            context = run_pool.slot(1, stop, where=where)
+            context.__enter__()
+            held.append(context)
+    except run_pool.Stopped:
+        pass
+    finally:
+        for context in held:
+            context.__exit__(None, None, None)
+    return len(held)
+
+
+def test_one_bench_leaves_the_other_jobs_their_deck_runs(tmp_path, monkeypatch):
+    # four jobs, one of them this bench: three deck runs may be alive beside it
+    monkeypatch.setenv("VILTRA_SIGNOFF_JOBS", "4")
+    assert held_at_once(tmp_path, 10) == 5
+
+
+def test_a_second_bench_takes_a_job_from_the_deck_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("VILTRA_SIGNOFF_JOBS", "4")
+    holder = subprocess.Popen([sys.executable, "-c", CHILD.format(
+        benches=str(BENCHES), priority=1, where=str(tmp_path), log=str(tmp_path / "served"), hold=30)
+        .replace("slots=1, ", "")], stdout=subprocess.PIPE, text=True, env=dict(os.environ))
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        assert held_at_once(tmp_path, 10) == 5
+    finally:
+        holder.kill()
+        holder.wait()

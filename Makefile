@@ -51,10 +51,11 @@ netlists:
 # Benches and sign-off
 # ------------------------------------------------------------------------------
 
-# every conversion of the specification at one corner (CORNER=tt, ss or ff)
+# every conversion of the specification at one corner (CORNER=tt, ss or ff),
+# also those that CI leaves out (design notes, section 2.9)
 CORNER ?= tt
 convert: ctrl
-	signoff sim signoff/viltra.toml convert --corner $(CORNER)
+	VILTRA_PLAN=all signoff sim signoff/viltra.toml convert --corner $(CORNER)
 
 # CPU time, steps, iterations and device evaluations per fine cell crossed of one
 # launch and one conversion at tt

@@ -18,17 +18,22 @@ and run in the next round (benches/viltra_sar.py).
 
 Two runs stay whole: the run that wakes from PD at the corner's own
 temperature and converts, for the first code, and at tt the settled conversion
-at 27 C, whose code and step margins must equal the split conversion's. The
-active power at tt is the analog half's supply current in that conversion plus
-the control's as kit cells in a conversion of its own.
+at 27 C, whose code and step margins must equal the split conversion's. Both
+start on the middle trim tap beside the trim search and are kept if it picks
+that tap. The active power at tt is the analog half's supply current in the
+settled conversion plus the control's as kit cells in a conversion of its own.
 
-At ss and ff the whole runs take trtol=1, since with the default 7 they
-stopped with "timestep too small" at a flush (design notes, section 2.7); the
-step runs end before any flush and keep 7.
+The plan ci (the default, VILTRA_PLAN) converts at tt alone; at ss and ff it
+runs the trim search, prints its figures and fails, because all three corners
+do not fit in CI's time (design notes, section 2.9). The plan all converts at
+every corner. At ss and ff the whole runs take trtol=1, since with the default
+7 they stopped with "timestep too small" at a flush (design notes, section
+2.7); the step runs end before any flush and keep 7.
 """
 
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -40,17 +45,20 @@ import viltra_sar as sar  # noqa: E402
 from viltra_decks import (CHECK_TAPS, COARSE_PRIORITY, FIRST_TRIM, GATE_PRIORITY, LAUNCH_PRIORITY,  # noqa: E402
                           build_control, build_step_control, code_of, control_deck, conversion_deck, launch_on_tap,
                           operating_point, run, step_deck, trim_search)
+from run_pool import Stopped  # noqa: E402
 
 TEMPS = {"cold": 0, "room": 27, "hot": 100}
 WHOLE_TRTOL = {"tt": 7, "ss": 1, "ff": 1}
 EQUIVALENCE_LSB = 0.1
 
+# corners at which each plan converts
+PLANS = {"ci": ("tt",), "all": ("tt", "ss", "ff")}
+
+# a whole conversion crosses about 1,000 fine cells and eight coarse lines
+WHOLE_PRIORITY = 1000 + 8 * COARSE_PRIORITY
+
 # a prediction launch gates about three rounds of step runs
 PREDICT_PRIORITY = LAUNCH_PRIORITY + 3 * (COARSE_PRIORITY + 256)
-
-
-def whole_priority(code):
-    return measure.conversion_cells_crossed(code) + measure.SAR_BITS * COARSE_PRIORITY
 
 
 def main():
@@ -59,35 +67,62 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     own_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     own = min(TEMPS, key=lambda name: abs(TEMPS[name] - own_temp))
+    plan = os.environ.get("VILTRA_PLAN", "ci")
+    converts = corner in PLANS[plan]
     trtol = WHOLE_TRTOL.get(corner, 1)
     vvp = build_control(folder)
     started = time.time()
 
-    # trim search
-    point = operating_point(folder, 27, FIRST_TRIM)
-    trim, measured, predicted, tau, m_prime, launch_cost, launches = trim_search(folder, point, CHECK_TAPS,
-                                                                                 priority=GATE_PRIORITY)
-    print(f"# launch_trim: {launch_cost}")
-    print(f"eq_code_middle_tap = {measured:.3f}")
-    print(f"tau_ns = {tau:.4f}")
-    print(f"m_prime = {m_prime:.2f}")
-    print(f"trim_tap = {trim}")
-    print(f"eq_code_27c = {predicted:.3f}")
-    count = predicted + m_prime
-    guesses = {name: sar.predicted_code(measure.nominal_code(temp, count, m_prime)) for name, temp in TEMPS.items()}
-
     with ThreadPoolExecutor(128) as pool:
-        points = {name: pool.submit(operating_point, folder, temp, trim) for name, temp in TEMPS.items()}
+        # The whole runs start on the middle tap beside the trim search, and
+        # are kept if the search picks that tap.
+        def whole_runs(trim, stop=None):
+            runs = {"wake": pool.submit(lambda: run(folder / f"wake_{own}_trim{trim}", conversion_deck(
+                TEMPS[own], trim, vvp, operating_point(folder, TEMPS[own], trim, enabled=False), True, trtol),
+                [vvp], stop, WHOLE_PRIORITY + 2 * COARSE_PRIORITY))}
+            if corner == "tt":
+                runs["whole"] = pool.submit(lambda: run(folder / f"whole_room_trim{trim}", conversion_deck(
+                    27, trim, vvp, operating_point(folder, 27, trim), False, trtol), [vvp], stop, WHOLE_PRIORITY))
+            return runs
 
-        # whole runs, the longest first
-        wake = pool.submit(lambda: run(folder / f"wake_{own}", conversion_deck(
-            TEMPS[own], trim, vvp, operating_point(folder, TEMPS[own], trim, enabled=False), True, trtol),
-            [vvp], priority=whole_priority(guesses[own]) + 2 * COARSE_PRIORITY))
-        whole = control = None
-        if corner == "tt":
-            whole = pool.submit(lambda: run(folder / "whole_room", conversion_deck(
-                27, trim, vvp, points["room"].result(), False, trtol), [vvp], priority=whole_priority(guesses["room"])))
-            control = pool.submit(run, folder / "control", control_deck(), priority=LAUNCH_PRIORITY)
+        early_stop = threading.Event()
+        early = whole_runs(FIRST_TRIM, early_stop) if converts else {}
+        control = pool.submit(run, folder / "control", control_deck(), priority=LAUNCH_PRIORITY) \
+            if converts and corner == "tt" else None
+
+        # trim search
+        try:
+            point = operating_point(folder, 27, FIRST_TRIM)
+            trim, measured, predicted, tau, m_prime, launch_cost, launches = trim_search(
+                folder, point, CHECK_TAPS, priority=GATE_PRIORITY if converts else LAUNCH_PRIORITY)
+        except BaseException:
+            early_stop.set()
+            raise
+        print(f"# launch_trim: {launch_cost}")
+        print(f"eq_code_middle_tap = {measured:.3f}")
+        print(f"tau_ns = {tau:.4f}")
+        print(f"m_prime = {m_prime:.2f}")
+        print(f"trim_tap = {trim}")
+        print(f"eq_code_27c = {predicted:.3f}")
+        count = predicted + m_prime
+        if not converts:
+            print(f"convert: no conversions at {corner} in the plan {plan}, which converts at "
+                  f"{', '.join(PLANS[plan])} only (design notes, section 2.9)", file=sys.stderr)
+            sys.exit(1)
+
+        if trim == FIRST_TRIM:
+            wholes = early
+        else:
+            early_stop.set()
+            for future in early.values():
+                try:
+                    future.result()
+                except Stopped:
+                    pass
+            print(f"# the whole runs on trim tap {FIRST_TRIM} were stopped; they run on tap {trim}")
+            wholes = whole_runs(trim)
+        wake, whole = wholes["wake"], wholes.get("whole")
+        points = {name: pool.submit(operating_point, folder, temp, trim) for name, temp in TEMPS.items()}
 
         # a launch on the chosen tap at each temperature predicts its code
         def predict(name):

@@ -248,17 +248,23 @@ it, and stands in ``signoff/pending`` until then.
      - Rerunning only the steps after a mispredicted bit with the old bits
        keeps them wrong.
      - high
-     - Not built yet: the split conversions do not exist.
-     - not yet covered
+     - After a step that decides otherwise than predicted, the remaining bits
+       are predicted again as the code nearest the launch's prediction within
+       the decided interval (benches/viltra_sar.py); the bench prints the
+       rounds and step runs of each conversion.
+     - tests of the re-prediction at an early and a late bit; ``rounds_*`` and
+       ``step_runs_*`` printed by the ``convert`` bench
    * - 26
      - The CI budget left out the launches, the check conversion and the
        benches besides the conversions.
      - high
-     - The cell budget is a quarter of the device evaluations per cell (missed,
-       ``sim_budget``). The command benches' ngspice runs share five run
-       slots and signoff's own runs three cores, so at most eight run at
-       once. The conversions split into parallel steps are not built yet.
-     - ``make bench``; CI wall time
+     - The command benches share one pool of run slots under build/, longest
+       run first, sized beside signoff's four jobs so that at most eight
+       ngspice runs are alive (benches/run_pool.py). A deck that has already
+       run in the build is not run again, so the supply and noise benches
+       reuse the convert bench's trim launches. The cell budget stays missed
+       (``sim_budget``).
+     - tests of the pool and of the reuse; CI wall time in the README
    * - 27
      - b at 5 % of τ would leave the span under 140 codes, the trim
        prediction 3 to 7 codes off and the supply coefficient over its share.
@@ -282,8 +288,10 @@ it, and stands in ``signoff/pending`` until then.
      - The split-against-sequential check at tt, 27 °C alone would let
        ``first_code`` absorb a split offset at ss and ff.
      - medium
-     - Not built yet: the split conversions do not exist.
-     - not yet covered
+     - The wake run converts at the corner's own temperature (0 °C at ss,
+       100 °C at ff), and its steps are compared with the split steps of the
+       same trial code; the largest difference is printed per corner.
+     - ``wake_margin_difference_lsb`` printed by the ``convert`` bench
    * - 30
      - The supply and noise benches referred codes to °C through the
        first-order gain, 15 to 30 % above the transistors'.

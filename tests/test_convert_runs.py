@@ -182,7 +182,27 @@ def test_a_whole_conversion_that_differs_fails_the_bench(tmp_path, monkeypatch, 
 def test_the_wake_run_converts_at_the_corners_own_temperature(tmp_path, monkeypatch, capsys):
     runs = []
     bench(tmp_path, monkeypatch, "ff", 100, circuit({0.0: 45.3, 27.0: 83.5, 100.0: 196.4}, runs=runs))
+    monkeypatch.setenv("VILTRA_PLAN", "all")
     convert.main()
     found = figures(capsys.readouterr().out)
     assert found["code_first"] == found["code_hot"] == "196"
-    assert "wake_hot" in runs and "whole_room" not in runs and "power_uw" not in found
+    assert "wake_hot_trim3" in runs and not any(name.startswith("whole") for name in runs)
+    assert "power_uw" not in found
+
+
+def test_a_corner_outside_the_plan_stops_after_the_trim_search(tmp_path, monkeypatch, capsys):
+    runs = []
+    bench(tmp_path, monkeypatch, "ss", 0, circuit({0.0: 67.0, 27.0: 83.5, 100.0: 206.8}, runs=runs))
+    with pytest.raises(SystemExit):
+        convert.main()
+    assert "trim_tap = 3" in capsys.readouterr().out
+    assert not any(name.startswith(("wake", "step", "whole")) for name in runs)
+
+
+def test_whole_runs_on_another_tap_are_stopped_and_run_again(tmp_path, monkeypatch, capsys):
+    runs = []
+    bench(tmp_path, monkeypatch, "tt", 27, circuit({0.0: 31.3, 27.0: 70.4, 100.0: 179.5}, runs=runs))
+    convert.main()
+    found = figures(capsys.readouterr().out)
+    assert found["trim_tap"] == "5" and found["code_room"] == found["code_whole_room"] == "86"
+    assert "wake_room_trim5" in runs and "whole_room_trim5" in runs

@@ -492,7 +492,11 @@ def step_deck(temp, trim, vvp, point, trial, bit, to_mux_edge=False, trtol=7):
              f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n\n",
              f"meas tran launch_at when v(LAUNCH)={half} rise=1\n",
              f"meas tran clock_at when v(clki)={half} rise=2\n",
-             f"meas tran mux_at when v(xanalog.dly)={half} rise=1 td={LAUNCH_NS - 10.0}n\n",
+             # a late step's MUX edge may come after the run's end, where a failed
+             # measure would void the run
+             f"meas tran mux_peak max v(xanalog.dly) from={LAUNCH_NS - 10.0}n\n",
+             f"if mux_peak > {half}\n",
+             f"meas tran mux_at when v(xanalog.dly)={half} rise=1 td={LAUNCH_NS - 10.0}n\n", "end\n",
              f"meas tran decision find v(DEC) at={decide_ns + 20.0}n\n",
              "rusage all\n", "inventory\n", ".endc\n.end\n"]
     return "".join(lines)

@@ -275,6 +275,12 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
 _INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
 
 
+def _content_key(path):
+    """A digest of a SPICE file without its comment lines: signoff's netlist of each bench names the bench."""
+    lines = [line for line in path.read_bytes().splitlines() if not line.startswith(b"*")]
+    return hashlib.sha256(b"\n".join(lines)).digest()
+
+
 def deck_key(text, files=()):
     """A digest of a deck, of the files it includes and of the files copied beside it; comments do not count."""
     digest = hashlib.sha256()
@@ -282,7 +288,7 @@ def deck_key(text, files=()):
         if line.startswith("*"):
             continue
         found = _INCLUDE.match(line)
-        digest.update(hashlib.sha256(Path(found.group(1)).read_bytes()).digest() if found else line.encode())
+        digest.update(_content_key(Path(found.group(1))) if found else line.encode())
     for path in files:
         digest.update(Path(path).name.encode() + hashlib.sha256(Path(path).read_bytes()).digest())
     return digest.hexdigest()

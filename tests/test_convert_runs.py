@@ -79,6 +79,15 @@ def test_the_same_deck_runs_once(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "two" / "ngspice.log").read_text() == first
 
 
+def test_comments_of_an_include_do_not_count(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'x = 1'")
+    for name, bench in (("one", "convert"), ("two", "supply")):
+        included = tmp_path / f"{name}.spice"
+        included.write_text(f"* The cells of bench {bench}\n.subckt a 1 2\n.ends\n")
+        decks.run(tmp_path / name, f'* title\n.include "{included}"\n')
+    assert calls(tmp_path) == 1
+
+
 def test_a_changed_include_runs_again(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'x = 1'")
     included = tmp_path / "cells.spice"

@@ -43,8 +43,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import viltra_measure as measure  # noqa: E402
 import viltra_sar as sar  # noqa: E402
 from viltra_decks import (CHECK_TAPS, COARSE_PRIORITY, FIRST_TRIM, GATE_PRIORITY, LAUNCH_PRIORITY,  # noqa: E402
-                          build_control, build_step_control, code_of, control_deck, conversion_deck, launch_on_tap,
-                          operating_point, run, step_deck, trim_search)
+                          SIDE_PRIORITY, build_control, build_step_control, code_of, control_deck, conversion_deck,
+                          launch_on_tap, operating_point, run, step_deck, trim_search)
 from run_pool import Stopped  # noqa: E402
 
 TEMPS = {"cold": 0, "room": 27, "hot": 100}
@@ -87,14 +87,14 @@ def main():
 
         early_stop = threading.Event()
         early = whole_runs(FIRST_TRIM, early_stop) if converts else {}
-        control = pool.submit(run, folder / "control", control_deck(), priority=LAUNCH_PRIORITY) \
+        control = pool.submit(run, folder / "control", control_deck(), priority=SIDE_PRIORITY) \
             if converts and corner == "tt" else None
 
         # trim search
         try:
             point = operating_point(folder, 27, FIRST_TRIM)
             trim, measured, predicted, tau, m_prime, launch_cost, launches = trim_search(
-                folder, point, CHECK_TAPS, priority=GATE_PRIORITY if converts else LAUNCH_PRIORITY)
+                folder, point, CHECK_TAPS, priority=GATE_PRIORITY if converts else SIDE_PRIORITY)
         except BaseException:
             early_stop.set()
             raise

@@ -19,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (KIT_CELLS, LAUNCH_PRIORITY, SELECTED_TAP, equivalent, header, launch_deck,  # noqa: E402
+from viltra_decks import (KIT_CELLS, SELECTED_TAP, SIDE_PRIORITY, equivalent, header, launch_deck,  # noqa: E402
                           operating_point, run, trim_inputs, trim_search)
 
 TRAVERSAL_S = 1e-6
@@ -90,7 +90,7 @@ def main():
     def launch(temp):
         point = operating_point(folder, temp, trim)
         return equivalent(run(folder / f"launch_{temp}c", launch_deck(temp, trim, SELECTED_TAP, point),
-                                  priority=LAUNCH_PRIORITY))[0]
+                                  priority=SIDE_PRIORITY))[0]
 
     # noise run and gain launches side by side
     with ThreadPoolExecutor(1 + len(measure.GAIN_TEMPS_C)) as pool:

@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import viltra_measure as measure  # noqa: E402
-from viltra_decks import (LAUNCH_PRIORITY, SELECTED_TAP, equivalent, launch_deck, operating_point, run,  # noqa: E402
+from viltra_decks import (SELECTED_TAP, SIDE_PRIORITY, equivalent, launch_deck, operating_point, run,  # noqa: E402
                           trim_search)
 
 SUPPLIES = (1.08, 1.20, 1.32)
@@ -35,7 +35,7 @@ def main():
     def launch(name, temp, vdd):
         point = operating_point(folder, temp, trim, vdd=vdd)
         return equivalent(run(folder / f"launch_{name}", launch_deck(temp, trim, SELECTED_TAP, point, vdd),
-                                  priority=LAUNCH_PRIORITY))[0]
+                                  priority=SIDE_PRIORITY))[0]
 
     with ThreadPoolExecutor(len(points)) as pool:
         futures = {name: pool.submit(launch, name, temp, vdd) for name, (temp, vdd) in points.items()}

@@ -68,6 +68,10 @@ COARSE_PRIORITY = 100
 LAUNCH_PRIORITY = COARSE_PRIORITY + 96
 GATE_PRIORITY = 10 ** 6
 
+# Runs that no conversion waits for, the supply and noise benches' above all,
+# go after every conversion's.
+SIDE_PRIORITY = 50
+
 TARGET_CODE = 83
 TRIM_TAPS = 8
 FIRST_TRIM = 3
@@ -568,7 +572,7 @@ def operating_point(folder, temp, trim, enabled=True, vdd=None):
     return bias_point(run(folder / name, bias_deck(temp, trim, enabled, vdd), priority=GATE_PRIORITY))
 
 
-def launch_on_tap(folder, tap, point=None, temp=27, priority=LAUNCH_PRIORITY):
+def launch_on_tap(folder, tap, point=None, temp=27, priority=SIDE_PRIORITY):
     """One launch on a trim tap: its equivalent code, τ and log."""
     point = point or operating_point(folder, temp, tap)
     name = f"launch_trim{tap}" if temp == 27 else f"launch_{temp:g}c_trim{tap}"
@@ -577,7 +581,7 @@ def launch_on_tap(folder, tap, point=None, temp=27, priority=LAUNCH_PRIORITY):
     return measured, tau, log
 
 
-def trim_search(folder, point=None, checks=(), priority=LAUNCH_PRIORITY):
+def trim_search(folder, point=None, checks=(), priority=SIDE_PRIORITY):
     """Launches on two taps; every tap's equivalent code follows from τ = a/I + b.
 
     The launches on the middle tap and two string steps above it give the cell

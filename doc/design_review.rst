@@ -119,24 +119,13 @@ it, and stands in ``signoff/pending`` until then.
        step; ``xtrtol=7`` against the XSPICE cut of ``trtol``. In the design,
        a flush of every cell at once, a line that stops one segment past the
        selected tap, eight coarse cells instead of 32 and no duplicated select
-       buffers. The ``convert`` bench starts its conversions on the middle
-       trim tap beside the trim launch and keeps them when the search picks
-       that tap. At 1e-16 the conversions still stopped at a coarse-to-fine
-       handoff or a flush, so they take 1e-17 as the launches do. The
-       likely cause, read in the ngspice sources, is that OSDI devices
-       restart from the failed Newton iterate after a failed time point. A
-       conversion still costs about four times its 15 CPU-minute budget, and
-       only the typical corner's conversion at 27 °C fits in CI; with the one
-       at 100 °C CI took 151 minutes, and with those at 0 and 27 °C and the
-       wake run one CI run went past the bench's 115-minute limit
-       (``signoff/pending``: ``sim_budget``, ``conversion_stop``, the
-       ``function_typical``, ``function``, ``resolution`` and
-       ``first_code`` rows).
-     - ``make bench`` figures in the README; the ``convert`` bench at tt
-       (conversion at 27 °C in CI, the others by hand with ``make
-       convert-all``); by hand at ss and ff, where conversions at ``trtol``
-       7 stopped and those at ss, 0 and 27 °C ran through at ``trtol`` 1
-       (``conversion_stop``)
+       buffers. At 1e-16 the conversions still stopped at a coarse-to-fine
+       handoff or a flush, so they take 1e-17 as the launches do. A
+       conversion still costs about four times its 15 CPU-minute budget
+       (``sim_budget``), so the conversions are split into their steps
+       (finding 21), and CI converts at tt alone.
+     - ``make bench`` figures in the README; the ``convert`` bench at tt in
+       CI and at ss and ff by hand (``make convert CORNER=ss``)
    * - 14
      - The macro drew 2.34 µA in PD at ff, 100 °C, 2.00 µA of it in the
        control's kit cells.
@@ -216,12 +205,18 @@ it, and stands in ``signoff/pending`` until then.
        × 4,302 PSP instances ÷ 816 cells), so every conversion row at every
        corner does not fit in CI's time.
      - high
-     - Nine devices a fine cell instead of eleven, 3,710 PSP instances; the
-       steps per cell did not fall (26 accepted, 129 iterations at tt), so the
-       quarter is missed (``sim_budget`` pending, design notes, section 2.6).
-       The conversions split into parallel steps are not built yet.
-     - ``make bench``'s device evaluations per fine cell crossed; the ``cell``
-       bench's steps and iterations per cell
+     - Nine devices a fine cell instead of eleven; the steps per cell did not
+       fall, so the quarter is missed (``sim_budget``, design notes, section
+       2.6). The conversions are split into their SAR steps, run side by side
+       from the settled macro with trial codes predicted from a launch, and
+       checked at tt against a whole conversion with the control in the loop
+       (design notes, section 2.9). That check fails: after a flush the
+       whole conversion's steps come 0.32 to 0.43 LSB earlier than the split
+       ones, against 0.1. All three corners still need about twice CI's CPU,
+       so CI converts at tt alone.
+     - ``make bench``'s device evaluations per fine cell crossed; the
+       ``convert`` bench's ``equivalence_margin_lsb``; CI wall time in the
+       README
    * - 22
      - An OSDI device restarts from the failed Newton iterate, so a run never
        recovers from its first failed time point (ngspice sources, read).
@@ -230,14 +225,20 @@ it, and stands in ``signoff/pending`` until then.
        fails: a 5 ns largest step, since a 20 ns step into the coarse output's
        bend failed at 197 ns in the launch (design notes, section 2.8). The
        simulator is not patched.
-     - every launch and conversion at tt, ss and ff runs through or fails its
-       bench; the conversions at ss and ff at the tt settings are not run
-       yet (``conversion_stop`` pending)
+     - every launch, step run and conversion runs through or fails its
+       bench; the whole runs at ss and ff at the tt settings wait for the
+       flush of finding 23 (``conversion_stop`` pending)
    * - 23
      - At ss and ff the conversions stop at a flush at ``trtol=7``.
      - medium
-     - Not built yet.
-     - ``conversion_stop`` pending
+     - Traced: the flush empties every charged ramp into VSSL at once, and
+       VSSL rises to 0.35 V at ss through the 4 µm footer (design notes,
+       section 2.10). A wider footer cures it but moves the code by 0.85
+       LSB; a footer that opens only for the flush is not verified yet, so
+       the whole runs at ss and ff keep ``trtol=1``. The step runs end
+       before any flush.
+     - runs by hand at ss, 0 and 27 °C and ff, 100 °C (``conversion_stop``
+       pending)
    * - 24
      - ``noise`` is over its limit at every corner, and the bias path is not
        designed to its allocation.

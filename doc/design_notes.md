@@ -71,7 +71,7 @@ The architecture budgets a conversion at a quarter of 767,000 device evaluations
 
    The instances fell by 14 %, and the 5 ns step's quiet steps (7,580 more accepted steps) took it back. The ramp holds of section 4.13 add a device to each cell and a leg to each line, 3,954 PSP instances in the conversion: `make bench` then gave 407 CPU-s, 3,988 accepted steps, 18,141 iterations and 752,000 evaluations per cell for the launch, and 3,824 CPU-s, 38,582 accepted steps, 169,722 iterations and 822,000 evaluations per cell for the conversion (code 87; same command, 2026-12-24, schematic, beside up to four runs by hand). The budget of 191,750 stays open as `sim_budget` in the pending list: a cell's steps follow its output and tap edges, which the cells of section 4.11 keep, and a quarter needs either fewer cells simulated, which the conversions split into their steps address, or fewer steps a cell than any design of section 4.11 gave.
 
-Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. On a chain of 64 fine cells with ideal bias (tt, 27 °C, `chgtol=1e-17`, run by hand), the cells' tap inverters account for about a third of that: without them the traversal took 1,351 accepted steps and 7,112 iterations against 1,777 and 8,955, and 17.3 CPU-s against 27.5, since their fast edges on small nodes set the step as much as the chain's own. Taps of 0.26 µm length instead of 0.13 µm gave 8,024 iterations but a 7.7 % longer τ. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. Holding the tap inverters still outside the selected segment does not give it either. In a copy of that chain with 2 fF on every tap, the tap NMOS sources of the first 48 cells were tied to VDD, as a per-segment rail would hold them (run by hand, tt, 27 °C, 150 ns, schematic): 2,517 accepted steps and 8,035 iterations against 2,997 and 9,689 with every tap active, 17 % fewer, and the edge reached cell 47 0.7 ns (0.9 %) sooner, since an idle tap NMOS loads the ramp less than a switching one. Gated cells before the selected segment would then be faster than the cells within it, an error of about 1.5 LSB at code 180, and the saving is under a fifth, so the taps stay as they are. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. A run of `.ci/run` on a clean clone that held the conversions at 0, 27 and 100 °C at tt, without the wake run, with the one at 100 °C started beside the trim launch and a 160-minute limit on a run, gave codes 65, 92 and 180, valid, and a resolution of 0.870 °C/LSB (schematic), but it took 151 minutes, the conversion at 100 °C alone 9,034 CPU-s, over CI's 120-minute bound. CI then ran the conversions at 0 and 27 °C and the wake run at tt. That plan had taken 66 minutes once, but the next run of `.ci/run` on a clean clone failed after 6,922 s, at the `convert` bench's 115-minute limit: the wake run crawled through PD on the trim decoder of that revision (section 3.6). On this machine the same bench (`signoff sim convert --corner tt`, 2026-12-23, schematic) took 4,025 CPU-s at 0 °C and 4,258 at 27 °C, against 3,322 and 3,546 in the 151-minute run, and its wake run did not finish within the 110-minute limit of a run. Four conversions side by side leave CI little margin under its bound even without the crawl. CI now runs the convert bench's plan `ci`: the trim launch, the settled conversion at 27 °C and the control's own conversion, for the code at 27 °C and the active power. The plan `all` (`make convert-all`) adds the conversions at 0 and 100 °C and the wake run, by hand, and the rows that need them stay in the pending list with its figures. The conversions now start on the middle trim tap beside the trim launch and are kept when the search picks that tap, which it does at tt, so the bench no longer waits for the launch: a run of `.ci/run` on a clean clone took 4,101 s against 4,603 s with the launch first (2026-12-24, each beside runs by hand, schematic).
+Where the time goes: the accepted time points of the trim launch (`wrdata`, same copy) put 2,640 of its 3,320 steps in the 170 ns of the fine traversal, 20 to 155 ps each, about 26 for each cell crossed; the 830 ns of the coarse traversal take 650. Device evaluation is 376 of the 414 CPU-s, 24 ms a Newton iteration, or 5.6 µs for each of the 4,302 PSP instances, near the 7 µs that a 64-cell chain alone gives, so an idle cell costs as much as one that switches. The step inside the fine traversal is about what the second-order truncation error allows on a cell's output transition of about 0.5 ns at the default `reltol`, so it does not grow with the largest step or with `chgtol`. On a chain of 64 fine cells with ideal bias (tt, 27 °C, `chgtol=1e-17`, run by hand), the cells' tap inverters account for about a third of that: without them the traversal took 1,351 accepted steps and 7,112 iterations against 1,777 and 8,955, and 17.3 CPU-s against 27.5, since their fast edges on small nodes set the step as much as the chain's own. Taps of 0.26 µm length instead of 0.13 µm gave 8,024 iterations but a 7.7 % longer τ. A conversion therefore costs about (cells crossed) × (steps a cell) × (iterations a step) × (time an iteration), 880 × 26 × 4.7 × 24 ms, or about 43 CPU-minutes. A third of that needs a third of the steps a cell or a third of the instances, and neither looser tolerances (attempt 3) nor the changes of attempt 2 give it; the budget stays open as `sim_budget` in the pending list. Holding the tap inverters still outside the selected segment does not give it either. In a copy of that chain with 2 fF on every tap, the tap NMOS sources of the first 48 cells were tied to VDD, as a per-segment rail would hold them (run by hand, tt, 27 °C, 150 ns, schematic): 2,517 accepted steps and 8,035 iterations against 2,997 and 9,689 with every tap active, 17 % fewer, and the edge reached cell 47 0.7 ns (0.9 %) sooner, since an idle tap NMOS loads the ramp less than a switching one. Gated cells before the selected segment would then be faster than the cells within it, an error of about 1.5 LSB at code 180, and the saving is under a fifth, so the taps stay as they are. CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs and 612 CPU-s in a CI run beside about a dozen. A run of `.ci/run` on a clean clone that held the conversions at 0, 27 and 100 °C at tt, without the wake run, with the one at 100 °C started beside the trim launch and a 160-minute limit on a run, gave codes 65, 92 and 180, valid, and a resolution of 0.870 °C/LSB (schematic), but it took 151 minutes, the conversion at 100 °C alone 9,034 CPU-s, over CI's 120-minute bound. CI then ran the conversions at 0 and 27 °C and the wake run at tt. That plan had taken 66 minutes once, but the next run of `.ci/run` on a clean clone failed after 6,922 s, at the `convert` bench's 115-minute limit: the wake run crawled through PD on the trim decoder of that revision (section 3.6). On this machine the same bench (`signoff sim convert --corner tt`, 2026-12-23, schematic) took 4,025 CPU-s at 0 °C and 4,258 at 27 °C, against 3,322 and 3,546 in the 151-minute run, and its wake run did not finish within the 110-minute limit of a run. Four conversions side by side leave CI little margin under its bound even without the crawl. These whole conversions in CI gave way to the split conversions of section 2.9.
 
 ### 2.7 Conversions at chgtol 1e-16
 
@@ -86,6 +86,30 @@ The conversions at ss and ff were run by hand on 2026-12-24 with the convert ben
 ### 2.8 Largest step of 5 ns
 
 With the cells of section 4.11 the trim launch at a 20 ns largest step stopped with "timestep too small" at 197 ns, where the first coarse cell's output bends away from VDD over about 30 ns: one 20 ns step reached into the bend, Newton failed there, and no smaller step recovered (section 2.7). At 5 ns it runs through at tt, ss and ff (trim launches of the `convert` and `supply` benches, 2026-12-24, schematic). The quiet parts of a launch now cost four times the steps they did at 20 ns, but they were a small part of it (section 2.4): the trim launch at tt took 4,059 accepted steps and 18,461 iterations (run by hand, tap 3, schematic).
+
+### 2.9 Conversions split into their steps
+
+A settled SAR step depends only on its trial code, so the convert bench runs each step of the conversions at 0, 27 and 100 °C as a whole-circuit transient of its own, from the operating point of the settled macro, side by side. The control is its own RTL in Icarus, set to the step by a wrapper of the bench (benches/viltra_step.sv). One nanosecond into the run the wrapper deposits the sequencer's state of the period before the step, so the first rising clock edge settles the bit before, sets SEL to the trial code and raises LAUNCH, as in a whole conversion. Until then the bridges hold the control's outputs low, the level that the operating point assumes. A step run ends 20 ns after the clock edge that decides it, before LAUNCH falls, so it never reaches a flush. It prints the decision and the margin, the time from the MUX output's edge to that clock edge. A step whose MUX edge comes after the run's end has no margin, except in the conversion at 27 °C at tt, whose steps run on to their MUX edge for the equivalence check below.
+
+The trial codes come from a launch on the chosen trim tap at the same temperature. The code below its equivalent code sets all eight steps, which run at once. After a step that decides otherwise, the bits below it are predicted again as the code nearest that equivalent code within the interval already decided, and run in a second round (benches/viltra_sar.py). At tt each conversion took one round of eight step runs (`signoff sim convert --corner tt`, 2026-12-25, schematic, beside up to seven other runs):
+
+| Conversion | Launch's equivalent code | Code | Step runs | CPU-s | Newton iterations |
+|---|---|---|---|---|---|
+| 0 °C | 49.356 | 49 | 8 | 3,160 | 106,167 |
+| 27 °C | 87.787 | 87 | 8 | 4,304 | 148,020 |
+| 100 °C | 197.744 | 196 | 8 | 6,099 | 221,555 |
+
+At 100 °C the step on trial 197 came 0.49 LSB late, but it was the last bit, so no second round followed. A step costs 380 to 830 CPU-s, about a launch, and the split conversion costs what the whole one does less its flushes and quiet half-periods: 148,020 iterations at 27 °C against 170,186. The split gives wall time, not CPU: a conversion takes its longest step once a round.
+
+The equivalence check fails. In the same run the whole conversion at 27 °C gave code 87 (4,781 CPU-s, 38,679 accepted steps, 170,186 iterations) and the wake run code 87 (4,925 CPU-s, 39,820 steps, 173,901 iterations), both equal to the split code, so the first-code error is 0 LSB. Their margins do not agree to 0.1 LSB. The first step of each, which follows a long idle time as a step run does, matches the split step within 0.039 and 0.006 LSB. Every later step comes earlier, by 0.32 to 0.43 LSB in the whole conversion and 0.30 to 0.47 LSB in the wake run, 0.5 to 0.7 ns of a 1 µs delay. So 0.5 µs after a flush the macro has not returned to its settled state, and a step that follows a flush is about 0.05 % faster than one from rest. The cause has not been traced. Two candidates stand out: the switch node of every crossed cell, which has no keeper and keeps the level that the flush leaves until leakage restores it, and the bias lines VBP, VBPC and VBN, which the flush of every ramp at once kicks. The split conversions therefore read up to half an LSB low against the macro's own. The bench fails above 0.1 LSB, so in CI its figures at tt are void and its rows stay open with the figures above.
+
+The command benches share one pool of run slots under build/run-slots (benches/run_pool.py). A waiting run with a larger priority, about the fine cells it crosses, goes first, and the bias points and the trim search go before all others. signoff runs four jobs, and every process that holds or waits for a slot is a command bench that takes one of them, so the deck runs alive number at most the other jobs, and the pool admits eight less those. A deck whose text (comments aside), included files and copied files match one that has already run in the build is not run again, and its log is used: the supply and noise benches take the convert bench's trim launches and its launches at 0 and 100 °C instead of running them again.
+
+All three corners do not fit in CI. At tt the convert bench took about 26,700 CPU-s in the run above: 1,880 for the four trim launches, 903 for the launches at 0 and 100 °C, 13,563 for the split conversions, 4,781 for the whole conversion, 4,925 for the wake run and 604 for the control. A fine cell costs more at ss (28.75 accepted steps against 25.1 at tt, `cell` bench) and its whole runs take `trtol=1` (section 2.7), and the wake run at ff converts at 100 °C, a single sequential run across about 1,650 fine cells that alone would take most of CI's time. All three corners come to about 70,000 to 80,000 CPU-s, against about 45,000 that 8 cores give in 95 minutes. The plan `ci` therefore converts at tt alone, and `make convert CORNER=ss` or `ff` runs a corner by hand.
+
+### 2.10 VSSL at the flush
+
+On the present cells the conversion at ss, 27 °C with `trtol=7` still stopped with "timestep too small" at its first flush, 11.008 µs, while the one at ss, 0 °C and the one at ff, 100 °C ran to 13.5 µs, past the second flush (convert bench's decks cut at 13.5 µs, run by hand, 2026-12-25, schematic, trim taps 0 at ss and 6 at ff). When LAUNCH falls, every ramp that the launch charged empties into VSSL at once, about 6 pC at ss. Through the 4 µm footer VSSL rose to 0.35 V at ss, the ramps slid down together for about 8 ns, and the run failed where their inverters then switched together. At ff, 100 °C VSSL reached 0.66 V, lifted the idle ramps past their trip point and held the lines on for about 100 ns. With VSSL tied to VSS, and with a 32 µm footer, the run at ss, 27 °C went through both flushes at `trtol=7` (1,466 and 1,538 CPU-s). The footer also carries the ramp holds' current during a launch, so its width sets the level every ramp starts from: at 32 µm the equivalent code at tt moved by 0.85 LSB, and a wide footer opened by LAUNCH for the whole launch moved it by 0.15 LSB through its own edge. A second footer that opens when LAUNCH falls and closes again well before the next launch is being designed and has not been verified over the corners. Until it is, the whole runs at ss and ff keep `trtol=1`, and `conversion_stop` stays in the pending list.
 
 ## 3 Bias core
 

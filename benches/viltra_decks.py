@@ -56,7 +56,7 @@ REFERENCE_OPTIONS = "chgtol=1e-18 klu"
 MAX_STEP_NS = 5
 
 # A run that goes on past this is stopped and fails, so that CI's time stays bounded.
-RUN_LIMIT_S = 110 * 60
+RUN_LIMIT_S = 95 * 60
 
 # Logs of the decks that have run in this build
 CACHE_DIR = ROOT / "build" / "run-cache"

@@ -103,7 +103,7 @@ At 100 °C the step on trial 197 came 0.49 LSB late, but it was the last bit, so
 
 The equivalence check fails. In the same run the whole conversion at 27 °C gave code 87 (4,781 CPU-s, 38,679 accepted steps, 170,186 iterations) and the wake run code 87 (4,925 CPU-s, 39,820 steps, 173,901 iterations), both equal to the split code, so the first-code error is 0 LSB. Their margins do not agree to 0.1 LSB. The first step of each, which follows a long idle time as a step run does, matches the split step within 0.039 and 0.006 LSB. Every later step comes earlier, by 0.32 to 0.43 LSB in the whole conversion and 0.30 to 0.47 LSB in the wake run, 0.5 to 0.7 ns of a 1 µs delay. So 0.5 µs after a flush the macro has not returned to its settled state, and a step that follows a flush is about 0.05 % faster than one from rest. The cause has not been traced. Two candidates stand out: the switch node of every crossed cell, which has no keeper and keeps the level that the flush leaves until leakage restores it, and the bias lines VBP, VBPC and VBN, which the flush of every ramp at once kicks. The split conversions therefore read up to half an LSB low against the macro's own. The bench fails above 0.1 LSB, so in CI its figures at tt are void and its rows stay open with the figures above.
 
-The command benches share one pool of run slots under build/run-slots (benches/run_pool.py). A waiting run with a larger priority, about the fine cells it crosses, goes first, and the bias points and the trim search go before all others. signoff runs four jobs, and every process that holds or waits for a slot is a command bench that takes one of them, so the deck runs alive number at most the other jobs, and the pool admits eight less those. A deck whose text (comments aside), included files and copied files match one that has already run in the build is not run again, and its log is used: the supply and noise benches take the convert bench's trim launches and its launches at 0 and 100 °C instead of running them again.
+The command benches share one pool of run slots under build/run-slots (benches/run_pool.py). A waiting run with a larger priority, about the fine cells it crosses, goes first, and the bias points and the trim search go before all others. signoff runs four jobs, and every process that holds or waits for a slot is a command bench that takes one of them, so the deck runs alive number at most the other jobs, and the pool admits eight less those. A deck whose text (comments aside), included files and copied files match one that has already run in the build is not run again, and its log is used: the supply and noise benches take the convert bench's trim launches and its launches at 0 and 100 °C instead of running them again. In the first CI run with the split conversions they did not, because signoff's netlist of each bench begins with a comment that names the bench and the digest counted it; the digest now leaves out the comment lines of included files. In that run (`.ci/run` on a clean clone, 2026-12-25, 7,115 s, with two other ngspice runs on the machine throughout) the whole conversion and the wake run at tt waited about eight minutes for slots that the other corners' trim launches and the control had taken, and had not ended when the bench reached its 115-minute limit. Runs that no conversion waits for now go after every conversion's, and the bench's limit is 100 minutes and a run's 95, so that CI stays under its bound of 120 minutes whatever the whole runs take.
 
 All three corners do not fit in CI. At tt the convert bench took about 26,700 CPU-s in the run above: 1,880 for the four trim launches, 903 for the launches at 0 and 100 °C, 13,563 for the split conversions, 4,781 for the whole conversion, 4,925 for the wake run and 604 for the control. A fine cell costs more at ss (28.75 accepted steps against 25.1 at tt, `cell` bench) and its whole runs take `trtol=1` (section 2.7), and the wake run at ff converts at 100 °C, a single sequential run across about 1,650 fine cells that alone would take most of CI's time. All three corners come to about 70,000 to 80,000 CPU-s, against about 45,000 that 8 cores give in 95 minutes. The plan `ci` therefore converts at tt alone, and `make convert CORNER=ss` or `ff` runs a corner by hand.
 

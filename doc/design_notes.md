@@ -89,7 +89,7 @@ With the cells of section 4.11 the trim launch at a 20 ns largest step stopped w
 
 ### 2.9 Conversions split into their steps
 
-A settled SAR step depends only on its trial code, so the convert bench runs each step of the conversions at 0, 27 and 100 °C as a whole-circuit transient of its own, from the operating point of the settled macro, side by side. The control is its own RTL in Icarus, set to the step by a wrapper of the bench (benches/viltra_step.sv). One nanosecond into the run the wrapper deposits the sequencer's state of the period before the step, so the first rising clock edge settles the bit before, sets SEL to the trial code and raises LAUNCH, as in a whole conversion. Until then the bridges hold the control's outputs low, the level that the operating point assumes. A step run ends 20 ns after the clock edge that decides it, before LAUNCH falls, so it never reaches a flush. It prints the decision and the margin, the time from the MUX output's edge to that clock edge. A step whose MUX edge comes after the run's end has no margin, except in the conversion at 27 °C at tt, whose steps run on to their MUX edge for the equivalence check below.
+A settled SAR step depends only on its trial code, so the convert bench runs each step of the conversions at 0, 27 and 100 °C as a whole-circuit transient of its own, from the operating point of the settled macro, side by side. The control is its own RTL in Icarus, set to the step by a wrapper of the bench (benches/viltra_step.sv). One nanosecond into the run the wrapper deposits the sequencer's state of the period before the step, so the first rising clock edge settles the bit before, sets SEL to the trial code and raises LAUNCH, as in a whole conversion. Until then the bridges hold the control's outputs low, the level that the operating point assumes. A step run ends 20 ns after the clock edge that decides it, before LAUNCH falls, so it never reaches a flush. It prints the decision and the margin, the time from the MUX output's edge to that clock edge. A step whose MUX edge comes after the run's end has no margin, except in the conversion at 27 °C at tt, whose steps run on to their MUX edge for the equivalence check below. In the first run of the bench, the measure of that MUX edge failed in every late step, and ngspice's "Error: measure" line voided the run and with it the conversion at 100 °C. The step deck now measures the edge only where the MUX output rose above half VDD within the run.
 
 The trial codes come from a launch on the chosen trim tap at the same temperature. The code below its equivalent code sets all eight steps, which run at once. After a step that decides otherwise, the bits below it are predicted again as the code nearest that equivalent code within the interval already decided, and run in a second round (benches/viltra_sar.py). At tt each conversion took one round of eight step runs (`signoff sim convert --corner tt`, 2026-12-25, schematic, beside up to seven other runs):
 

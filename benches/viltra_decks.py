@@ -233,6 +233,8 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
               "eni": level["EN"], "xben.net1": inverse["EN"], "xsw.enb": inverse["EN"],
               "prei": level["PRE"], "xbpre.net1": inverse["PRE"],
               "linein": inverse["LAUNCH"], "flush": inverse["LAUNCH"],
+              "xsw.slow": inverse["LAUNCH"], "xsw.return": low, "xsw.rnor1": level["LAUNCH"],
+              "xsw.rnor2": level["LAUNCH"] if enabled else low,
               "xdec.net4": low if enabled else high, "xdec.net2": low}
 
     # lines

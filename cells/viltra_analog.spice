@@ -19,7 +19,7 @@ XDEC   DEC   Q ENI  VDD VSS sg13g2_and2_1
 
 * bias and switched rails
 XBIAS  VDD VSS ENI TRIM0 TRIM1 TRIM2 VBP VBPC viltra_bias
-XSW    VDD VSS ENI VDDL VSSL viltra_switch
+XSW    VDD VSS ENI LAUNCH VDDL VSSL viltra_switch
 
 * lines, tap tree and comparator
 XCOARSE VDD VDDL VSS VSSL VBP VBPC FLUSH LINEIN CO viltra_coarse_line

@@ -34,11 +34,11 @@ def nodesets(point, vdd):
     Without it the operating point of .noise failed in gmin and source stepping.
     """
     high = f"{vdd:.4g}"
-    guess = {name: f"{value:.6g}" for name, value in point.items() if name != "switch"}
+    guess = {name: f"{value:.6g}" for name, value in point.items()}
     for line, count in (("xfine", 256), ("xcoarse", 8)):
         for cell in range(count):
             guess |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": "0",
-                      f"{line}.xcell{cell}.switch": f"{point['switch']:.6g}"}
+                      f"{line}.xcell{cell}.switch": "0"}
     guess |= {f"xfine.chain{cell}": high for cell in range(256)} | {f"t{tap}": high for tap in range(256)}
     guess |= {f"xcoarse.stage{cell}": high for cell in range(7)} | {"co": high}
     names = sorted(guess)

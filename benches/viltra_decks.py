@@ -180,12 +180,11 @@ def cosim_control(vvp):
 # ------------------------------------------------------------------------------
 
 def bias_deck(temp, trim, enabled=True, vdd=None):
-    """Bias core and one idle fine cell alone, whose operating point seeds the macro's."""
+    """Bias core alone, whose operating point seeds the macro's."""
     return "".join([f"* viltra bias point, trim {trim}{'' if enabled else ', PD'}\n", header(temp, vdd), netlist(),
                     f'.include "{os.path.expandvars(KIT_CELLS)}"\n',
                     f"XTEN en vbench 0 {'sg13g2_tiehi' if enabled else 'sg13g2_tielo'}\n",
                     trim_inputs(trim), "XBIAS vdd 0 en TRIM0 TRIM1 TRIM2 vbp vbpc viltra_bias\n",
-                    "XCELL vdd vdd 0 0 vbp vbpc 0 vdd vdd out tap viltra_fine_cell\n",
                     ".control\nop\nprint all\n.endc\n.end\n"])
 
 
@@ -195,10 +194,10 @@ _NODE = re.compile(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", re.M)
 def bias_point(log):
     """Node voltages of the bias deck's operating point, named as inside viltra_analog."""
     found = {name: float(value) for name, value in _NODE.findall(log) if not name.endswith("#branch")}
-    if not {"vbp", "vbpc", "xcell.switch"} <= found.keys():
-        raise measure.MeasureError("the bias operating point printed no VBP, VBPC or cell switch node")
+    if not {"vbp", "vbpc"} <= found.keys():
+        raise measure.MeasureError("the bias operating point printed no VBP or VBPC")
     point = {name: value for name, value in found.items() if name.startswith("xbias.")}
-    point |= {"vbp": found["vbp"], "vbpc": found["vbpc"], "switch": found["xcell.switch"]}
+    point |= {"vbp": found["vbp"], "vbpc": found["vbpc"]}
     return point
 
 
@@ -241,7 +240,7 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
     for line, count in (("xfine", 256), ("xcoarse", 8)):
         for cell in range(count):
             cells |= {f"{line}.xcell{cell}.source": high, f"{line}.xcell{cell}.ramp": ramp,
-                      f"{line}.xcell{cell}.switch": f"{point['switch']:.6g}" if enabled else high}
+                      f"{line}.xcell{cell}.switch": ramp if enabled else high}
     # hold legs: VBN sits at 0.1 to 0.35 V over the corners when enabled (DC runs by hand)
     cells |= {f"{line}.{node}": value for line in ("xfine", "xcoarse")
               for node, value in (("hold_src", high), ("vbn", "0.25" if enabled else low))}
@@ -268,7 +267,7 @@ def idle_nodesets(point, vdd, levels, driven=(), loaded=(), macro="xanalog"):
               "xsaff.nq": middle if enabled else low}
 
     guess |= {f"{macro}.{name}": value for name, value in cells.items()}
-    guess |= {f"{macro}.{name}": f"{value:.6g}" for name, value in point.items() if name != "switch"}
+    guess |= {f"{macro}.{name}": f"{value:.6g}" for name, value in point.items()}
     names = sorted(guess)
     return "".join(".nodeset " + " ".join(f"v({name})={guess[name]}" for name in names[start:start + 8]) + "\n"
                    for start in range(0, len(names), 8))

@@ -160,7 +160,7 @@ def bench(tmp_path, monkeypatch, corner, temp, run):
     (tmp_path / "header.spice").write_text("* corner\n.temp 27\n")
     monkeypatch.setattr(decks, "run", run)
     monkeypatch.setattr(convert, "run", run)
-    monkeypatch.setattr(decks, "bias_point", lambda log: {"vbp": 0.6, "vbpc": 0.4, "switch": 0.5})
+    monkeypatch.setattr(decks, "bias_point", lambda log: {"vbp": 0.6, "vbpc": 0.4})
     monkeypatch.setattr(convert, "build_control", lambda folder: folder / "ctrl.vvp")
     monkeypatch.setattr(convert, "build_step_control", lambda folder, trial, bit: folder / f"{bit}_{trial}.vvp")
 

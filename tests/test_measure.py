@@ -212,7 +212,6 @@ BIAS_PRINT = """vbp = 6.3310759756e-01
 vbpc = 3.9934390978e-01
 vdd#branch = -2.178826909e-05
 xbias.vref = 3.9966762064e-01
-xcell.switch = 7.6418140592e-01
 n.xbias.xdiv.xd1.nsg13_lv_pmos#gp = 4.2165398201e-13
 """
 
@@ -221,7 +220,7 @@ def test_bias_point_names_nodes_as_in_the_macro():
     import viltra_decks as decks
     point = decks.bias_point(BIAS_PRINT)
     assert point == {"xbias.vref": pytest.approx(0.39966762064), "vbp": pytest.approx(0.63310759756),
-                     "vbpc": pytest.approx(0.39934390978), "switch": pytest.approx(0.76418140592)}
+                     "vbpc": pytest.approx(0.39934390978)}
 
 
 def test_bias_point_fails_without_the_bias_lines():
@@ -229,7 +228,7 @@ def test_bias_point_fails_without_the_bias_lines():
     with pytest.raises(measure.MeasureError):
         decks.bias_point(BIAS_PRINT.replace("vbpc = 3.9934390978e-01\n", ""))
     with pytest.raises(measure.MeasureError):
-        decks.bias_point("vbp = 6.33e-01\nvbpc = nan\nxcell.switch = 0.76\n")
+        decks.bias_point("vbp = 6.33e-01\nvbpc = nan\n")
 
 
 def test_first_order_gain_known_answer():

@@ -26,9 +26,9 @@ settled conversion plus the control's as kit cells in a conversion of its own.
 The plan ci (the default, VILTRA_PLAN) converts at tt alone; at ss and ff it
 runs the trim search, prints its figures and fails, because all three corners
 do not fit in CI's time (design notes, section 2.9). The plan all converts at
-every corner. At ss and ff the whole runs take trtol=1, since with the default
-7 they stopped with "timestep too small" at a flush (design notes, section
-2.7); the step runs end before any flush and keep 7.
+every corner. Every run keeps ngspice's trtol of 7 at every corner: the
+flush return of viltra_switch carries the whole runs at ss and ff past their
+flushes, where they stopped at 7 before (design notes, sections 2.7 and 2.10).
 """
 
 import os
@@ -48,7 +48,6 @@ from viltra_decks import (CHECK_TAPS, COARSE_PRIORITY, FIRST_TRIM, GATE_PRIORITY
 from run_pool import Stopped  # noqa: E402
 
 TEMPS = {"cold": 0, "room": 27, "hot": 100}
-WHOLE_TRTOL = {"tt": 7, "ss": 1, "ff": 1}
 EQUIVALENCE_LSB = 0.1
 
 # corners at which each plan converts
@@ -69,7 +68,6 @@ def main():
     own = min(TEMPS, key=lambda name: abs(TEMPS[name] - own_temp))
     plan = os.environ.get("VILTRA_PLAN", "ci")
     converts = corner in PLANS[plan]
-    trtol = WHOLE_TRTOL.get(corner, 1)
     vvp = build_control(folder)
     started = time.time()
 
@@ -78,11 +76,11 @@ def main():
         # are kept if the search picks that tap.
         def whole_runs(trim, stop=None):
             runs = {"wake": pool.submit(lambda: run(folder / f"wake_{own}_trim{trim}", conversion_deck(
-                TEMPS[own], trim, vvp, operating_point(folder, TEMPS[own], trim, enabled=False), True, trtol),
+                TEMPS[own], trim, vvp, operating_point(folder, TEMPS[own], trim, enabled=False), True),
                 [vvp], stop, WHOLE_PRIORITY + 2 * COARSE_PRIORITY))}
             if corner == "tt":
                 runs["whole"] = pool.submit(lambda: run(folder / f"whole_room_trim{trim}", conversion_deck(
-                    27, trim, vvp, operating_point(folder, 27, trim), False, trtol), [vvp], stop, WHOLE_PRIORITY))
+                    27, trim, vvp, operating_point(folder, 27, trim), False), [vvp], stop, WHOLE_PRIORITY))
             return runs
 
         early_stop = threading.Event()

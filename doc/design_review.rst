@@ -210,10 +210,12 @@ it, and stands in ``signoff/pending`` until then.
        2.6). The conversions are split into their SAR steps, run side by side
        from the settled macro with trial codes predicted from a launch, and
        checked at tt against a whole conversion with the control in the loop
-       (design notes, section 2.9). That check fails: after a flush the
-       whole conversion's steps come 0.32 to 0.43 LSB earlier than the split
-       ones, against 0.1. All three corners still need about twice CI's CPU,
-       so CI converts at tt alone.
+       (design notes, section 2.9). That check failed by 0.43 LSB: after a
+       flush the switch node of every crossed cell sat 43 mV above its rest
+       level, so the next step came early. Each cell's VBN sink now holds the
+       switch node at VSSL, and a step after a flush agrees with one from rest
+       within 0.03 LSB (design notes, section 2.11). All three corners still
+       need about twice CI's CPU, so CI converts at tt alone.
      - ``make bench``'s device evaluations per fine cell crossed; the
        ``convert`` bench's ``equivalence_margin_lsb``; CI wall time in the
        README
@@ -226,19 +228,19 @@ it, and stands in ``signoff/pending`` until then.
        bend failed at 197 ns in the launch (design notes, section 2.8). The
        simulator is not patched.
      - every launch, step run and conversion runs through or fails its
-       bench; the whole runs at ss and ff at the tt settings wait for the
-       flush of finding 23 (``conversion_stop`` pending)
+       bench; the whole runs at ss and ff run at the tt settings with the
+       flush return of finding 23 (``make convert CORNER=ss`` and ``ff``)
    * - 23
      - At ss and ff the conversions stop at a flush at ``trtol=7``.
      - medium
      - Traced: the flush empties every charged ramp into VSSL at once, and
        VSSL rises to 0.35 V at ss through the 4 µm footer (design notes,
        section 2.10). A wider footer cures it but moves the code by 0.85
-       LSB; a footer that opens only for the flush is not verified yet, so
-       the whole runs at ss and ff keep ``trtol=1``. The step runs end
-       before any flush.
-     - runs by hand at ss, 0 and 27 °C and ff, 100 °C (``conversion_stop``
-       pending)
+       LSB. The flush return, a 28 µm footer that opens as LAUNCH falls and
+       closes 60 to 95 ns later, keeps VSSL under 0.1 V at ss and 0.25 V at
+       ff; every run keeps ``trtol=7``. The step runs end before any flush.
+     - runs by hand at ss, 0 and 27 °C and ff, 100 °C; the whole runs of
+       ``make convert CORNER=ss`` and ``ff``
    * - 24
      - ``noise`` is over its limit at every corner, and the bias path is not
        designed to its allocation.
@@ -292,7 +294,10 @@ it, and stands in ``signoff/pending`` until then.
      - The wake run converts at the corner's own temperature (0 °C at ss,
        100 °C at ff), and its steps are compared with the split steps of the
        same trial code; the largest difference is printed per corner.
-     - ``wake_margin_difference_lsb`` printed by the ``convert`` bench
+       The switch-node holds (finding 21) remove the memory of the flush
+       that the check found at tt.
+     - ``wake_margin_difference_lsb`` printed by the ``convert`` bench;
+       ``equivalence_margin_lsb`` at tt
    * - 30
      - The supply and noise benches referred codes to °C through the
        first-order gain, 15 to 30 % above the transistors'.

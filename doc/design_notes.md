@@ -101,7 +101,7 @@ The trial codes come from a launch on the chosen trim tap at the same temperatur
 
 At 100 °C the step on trial 197 came 0.49 LSB late, but it was the last bit, so no second round followed. A step costs 380 to 830 CPU-s, about a launch, and the split conversion costs what the whole one does less its flushes and quiet half-periods: 148,020 iterations at 27 °C against 170,186. The split gives wall time, not CPU: a conversion takes its longest step once a round.
 
-The equivalence check fails. In the same run the whole conversion at 27 °C gave code 87 (4,781 CPU-s, 38,679 accepted steps, 170,186 iterations) and the wake run code 87 (4,925 CPU-s, 39,820 steps, 173,901 iterations), both equal to the split code, so the first-code error is 0 LSB. Their margins do not agree to 0.1 LSB. The first step of each, which follows a long idle time as a step run does, matches the split step within 0.039 and 0.006 LSB. Every later step comes earlier, by 0.32 to 0.43 LSB in the whole conversion and 0.30 to 0.47 LSB in the wake run, 0.5 to 0.7 ns of a 1 µs delay. So 0.5 µs after a flush the macro has not returned to its settled state, and a step that follows a flush is about 0.05 % faster than one from rest. The cause has not been traced. Two candidates stand out: the switch node of every crossed cell, which has no keeper and keeps the level that the flush leaves until leakage restores it, and the bias lines VBP, VBPC and VBN, which the flush of every ramp at once kicks. The split conversions therefore read up to half an LSB low against the macro's own. The bench fails above 0.1 LSB, so in CI its figures at tt are void and its rows stay open with the figures above.
+The equivalence check failed. In the same run the whole conversion at 27 °C gave code 87 (4,781 CPU-s, 38,679 accepted steps, 170,186 iterations) and the wake run code 87 (4,925 CPU-s, 39,820 steps, 173,901 iterations), both equal to the split code, so the first-code error is 0 LSB. Their margins did not agree to 0.1 LSB. The first step of each, which follows a long idle time as a step run does, matched the split step within 0.039 and 0.006 LSB. Every later step came earlier, by 0.32 to 0.43 LSB in the whole conversion and 0.30 to 0.47 LSB in the wake run, 0.5 to 0.7 ns of a 1 µs delay: 0.5 µs after a flush the macro had not returned to its settled state. Section 2.11 gives the cause, the idle switch node, and the fix.
 
 The command benches share one pool of run slots under build/run-slots (benches/run_pool.py). A waiting run with a larger priority, about the fine cells it crosses, goes first, and the bias points and the trim search go before all others. signoff runs four jobs, and every process that holds or waits for a slot is a command bench that takes one of them, so the deck runs alive number at most the other jobs, and the pool admits eight less those. A deck whose text (comments aside), included files and copied files match one that has already run in the build is not run again, and its log is used: the supply and noise benches take the convert bench's trim launches and its launches at 0 and 100 °C instead of running them again. In the first CI run with the split conversions they did not, because signoff's netlist of each bench begins with a comment that names the bench and the digest counted it; the digest now leaves out the comment lines of included files. In that run (`.ci/run` on a clean clone, 2026-12-25, 7,115 s, with two other ngspice runs on the machine throughout) the whole conversion and the wake run at tt waited about eight minutes for slots that the other corners' trim launches and the control had taken, and had not ended when the bench reached its 115-minute limit. Runs that no conversion waits for now go after every conversion's, and the bench's limit is 100 minutes and a run's 95, so that CI stays under its bound of 120 minutes whatever the whole runs take.
 
@@ -109,7 +109,15 @@ All three corners do not fit in CI. At tt the convert bench took about 26,700 CP
 
 ### 2.10 VSSL at the flush
 
-On the present cells the conversion at ss, 27 °C with `trtol=7` still stopped with "timestep too small" at its first flush, 11.008 µs, while the one at ss, 0 °C and the one at ff, 100 °C ran to 13.5 µs, past the second flush (convert bench's decks cut at 13.5 µs, run by hand, 2026-12-25, schematic, trim taps 0 at ss and 6 at ff). When LAUNCH falls, every ramp that the launch charged empties into VSSL at once, about 6 pC at ss. Through the 4 µm footer VSSL rose to 0.35 V at ss, the ramps slid down together for about 8 ns, and the run failed where their inverters then switched together. At ff, 100 °C VSSL reached 0.66 V, lifted the idle ramps past their trip point and held the lines on for about 100 ns. With VSSL tied to VSS, and with a 32 µm footer, the run at ss, 27 °C went through both flushes at `trtol=7` (1,466 and 1,538 CPU-s). The footer also carries the ramp holds' current during a launch, so its width sets the level every ramp starts from: at 32 µm the equivalent code at tt moved by 0.85 LSB, and a wide footer opened by LAUNCH for the whole launch moved it by 0.15 LSB through its own edge. A second footer that opens when LAUNCH falls and closes again well before the next launch is being designed and has not been verified over the corners. Until it is, the whole runs at ss and ff keep `trtol=1`, and `conversion_stop` stays in the pending list.
+On the present cells the conversion at ss, 27 °C with `trtol=7` still stopped with "timestep too small" at its first flush, 11.008 µs, while the one at ss, 0 °C and the one at ff, 100 °C ran to 13.5 µs, past the second flush (convert bench's decks cut at 13.5 µs, run by hand, 2026-12-25, schematic, trim taps 0 at ss and 6 at ff). When LAUNCH falls, every ramp that the launch charged empties into VSSL at once, about 6 pC at ss. Through the 4 µm footer VSSL rose to 0.35 V at ss, the ramps slid down together for about 8 ns, and the run failed where their inverters then switched together. At ff, 100 °C VSSL reached 0.66 V, lifted the idle ramps past their trip point and held the lines on for about 100 ns. With VSSL tied to VSS, and with a 32 µm footer, the run at ss, 27 °C went through both flushes at `trtol=7` (1,466 and 1,538 CPU-s). The footer also carries the ramp holds' current during a launch, so its width sets the level every ramp starts from: at 32 µm the equivalent code at tt moved by 0.85 LSB, and a wide footer opened by LAUNCH for the whole launch moved it by 0.15 LSB through its own edge. A second footer, the flush return, now opens as LAUNCH falls and closes again 60 to 95 ns later over the corners: a NOR of LAUNCH, ENB and a slow copy of LAUNCH (a weak pull-up charging a MOS capacitor) drives a 28 µm NMOS from VSSL to VSS. LAUNCH's own PMOS sits at the NOR's output, so the return opens within 1 ns, before FLUSH has risen. Held open until the next launch, its own edge there moved the equivalent code at tt by 0.15 LSB, so it closes well before. In copies of the convert bench's decks (runs by hand, 2026-12-25, schematic, with the ramp holds of section 4.13) VSSL stays under 0.1 V at ss and 0.25 V at ff through the flush; the conversion at ss, 27 °C ran through all eight steps at `trtol=7` to code 104 (5,253 CPU-s, 43,795 accepted steps, 195,533 iterations), and those at ss, 0 °C and ff, 100 °C through two flushes; the trim launch at tt gave an equivalent code 0.035 LSB lower (18,271 iterations against 18,201), and the `standby` bench 0.836 µA at ff, 100 °C (limit 1 µA). The whole runs therefore keep `trtol=7` at every corner. The conversions at ss and ff with the switch-node holds of section 2.11 are the runs of `make convert CORNER=ss` and `ff`, whose figures are in the pending list.
+
+### 2.11 A step after a flush
+
+A copy of the step run of bit 7 on trial 87 at tt, 27 °C ran on through the flush and the next step (bit 6, trial 64) with the bias lines and the switch nodes written out (run by hand, 2026-12-25, schematic). 0.5 µs after the flush, at the next launch, the switch node of every cell that the first step had crossed sat at 0.565 V against 0.521 V at rest, 43 mV higher, and VBP 0.08 mV higher; the cells that it had not crossed, the ramps, the source nodes, VSSL and VBN were at their rest levels within a few µV. With the switch off, the switch node is held only by the cascode's subthreshold current into the held ramp, so it falls back from the flush's level along a logarithmic tail that has not ended in 0.5 µs. A switch node that starts higher needs less charge before the cascode conducts, so the crossed cells start their ramps sooner. The second step's MUX edge came 963.198 ns after its launch against 963.664 ns in the step run from rest, 0.47 ns or about 0.31 LSB early, as in the whole conversion. VBP, kicked by the flush and 0.08 mV high at the launch, slows the step a little and takes back part of it.
+
+The ramp holds of section 4.13 now hold the switch node instead: each cell's VBN sink goes from the switch node to VSSL. With the switch off, the sink pulls the node to VSSL within about 100 ns of a flush, in saturation and then in triode, and the cascode is then off. The switch's off current, which through the cascode charged the idle ramps at ff, 100 °C, flows into the sink, so the sink still keeps a waiting ramp from charging. During a ramp it takes the same 1/200 of the cell's current as before, from the switch node instead of the ramp. The idle switch node is at VSSL, so the bias deck no longer needs an idle cell for the macro's starting guess, and the guess is VSSL. A guess of 0.52 V for the switch nodes made the operating point fail.
+
+In the same pair of runs on the new cells (runs by hand, 2026-12-25, schematic) the switch nodes sat at 0.040 mV at rest and 0.041 mV at the second launch. The second step's MUX edge came 977.744 ns after its launch against 977.694 ns from rest, 0.05 ns or about 0.03 LSB late, the remainder of VBP's tail (0.09 mV high at the launch); with the flush return of section 2.10, 977.674 ns against 977.614 ns. The line is 1.5 % slower, since the switch node now starts at VSSL, and the runs took 12 % more Newton iterations (46,986 against 41,817 for the pair, 17,370 against 15,798 for the step from rest): the idle ramps now stay where FLUSH's fall kicks them, about 29 mV below VSSL, and the switch node swings from VSSL at every switch-on. The convert bench's equivalence check on these cells is the figure of record; its run is named in the pending list and the README.
 
 ## 3 Bias core
 
@@ -326,6 +334,8 @@ The share does not set the rise of b, since half the share gives the same b, and
 | Coarse-to-fine ratio, b of the coarse cell (%) | 71.8, 2.90 | 63.5, 3.78 | 74.5, 2.94 |
 
 b is over the limit of 3 % at every corner, as before, and stays in the pending list as `cell_scaling`.
+
+The sinks now hold the switch node instead of the ramp (section 2.11); the figures of this section are those of the ramp holds, and the `cell` bench of the next CI run gives the cell's on the switch-node holds.
 
 ## 5 MUX and comparator
 

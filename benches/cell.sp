@@ -22,8 +22,10 @@ Viltra delay cells: bias-following delay, ramp load and simulation cost
 * ------------------------------------------------------------------------------
 Vdd     vdd 0 {vdd}
 * FLUSH falls and the coarse chain starts at 5 ns. The fine chain starts 200 ns
-* later, as the fine line starts after the coarse line's 0.6 to 1 us. FLUSH's
-* fall kicks every ramp about 22 mV below VSS.
+* later, as the fine line starts after the coarse line's 0.6 to 1 us: FLUSH's
+* fall kicks every ramp about 22 mV below VSS, and the ramp holds bring it back
+* to -8 mV in some 20 ns, so a fine chain started with FLUSH crossed cells whose
+* start moved with the time since the edge.
 Vlaunch launch_src 0 pulse(0 {vdd} 5n 200p 200p 1u 2u)
 Rlaunch launch_src launch 1k
 Vfine   fine_src   0 pulse(0 {vdd} 205n 200p 200p 1u 2u)
@@ -55,7 +57,7 @@ Ibias   vbp 0 dc 10u
 XWVBP   vbp  0 cparasitic c=1p
 XWVBPC  vbpc 0 cparasitic c=1p
 
-* Switch-node holds: a copy of the lines' hold leg. Keep its sizes equal to the lines'
+* Ramp holds: a copy of the lines' hold leg. Keep its sizes equal to the lines'
 * (tools/gen_lines.py).
 XMholds hold_src vbp  vdd      vdd sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XMholdc vbn      vbpc hold_src vdd sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u

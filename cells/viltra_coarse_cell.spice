@@ -10,10 +10,12 @@ XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as
 XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* Switch-node hold
-* The fine cell's sink, so that both lines lose the same share of the current
-* and the coarse-to-fine ratio does not move with it.
-XMhold    switch VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Ramp and switch-node holds
+* The fine cell's sinks on the ramp and the switch node, so that both lines lose
+* the same share of the current and the coarse-to-fine ratio does not move with
+* it.
+XMhold    ramp   VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMswhold  switch VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Load capacitor
 * About 70 fine delays a cell, so eight cells make the coarse line. The ramp is

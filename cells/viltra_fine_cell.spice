@@ -16,23 +16,31 @@ XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as
 * FLUSH alone clears the ramp, when the launch ends, and holds it at VSSL while
 * idle and in PD. A reset on IN held the ramp until IN fell below the NMOS
 * threshold and coupled IN's fall into it, both delays that do not follow the
-* current. With the switch node held low, nothing charges a ramp ahead of the
-* edge while FLUSH is low.
+* current. A keeper that fed the switch node would charge every ramp ahead of
+* the edge while FLUSH is low, so the switch node is held at VSSL instead.
 XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
+* Ramp hold
+* A sink mirrored from the line's hold leg (VBN) holds a waiting ramp at VSSL
+* against the leakage that charged idle ramps by 0.14 V in 0.9 us at ff, 100 C
+* and tripped them within 1.5 us. Its source is VSSL, which floats with the
+* ramps in PD: to VSS, the 264 sinks drew 0.30 uA of standby current from the
+* ramps at ff, 100 C. The leg's diode is 200 of
+* these, so it takes 1/200 of the cell's current during the ramp in every cell
+* of both lines, and the delay still follows the current. Long and narrow, so
+* it adds little to the ramp.
+XMhold    ramp   VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * Switch-node hold
-* A sink mirrored from the line's hold leg (VBN) holds the switch node at VSSL
-* whenever the switch is off. Left to leakage, the node idled at 0.52 V at tt,
+* The ramp hold's twin on the switch node. With the switch off, the node was
+* held by the cascode's subthreshold current alone: it idled at 0.52 V at tt,
 * and 0.5 us after a flush it still sat 43 mV higher, so a step that followed
-* another came 0.3 to 0.4 LSB early. It also holds a waiting ramp: the switch's
-* off current, which charged idle ramps by 0.14 V in 0.9 us at ff, 100 C through
-* the cascode, now flows into the sink, and the cascode stays off. Its source is
-* VSSL, which floats with the ramps in PD: to VSS, the 264 sinks drew 0.30 uA of
-* standby current at ff, 100 C. The leg's diode is 200 of these, so it takes
-* 1/200 of the cell's current during the ramp in every cell of both lines, and
-* the delay still follows the current. Long and narrow, so it adds little to
-* the switch node.
-XMhold    switch VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* another came 0.3 LSB early. The sink pulls it to VSSL within about 100 ns of a
+* flush and keeps it there against the switch's off current, so every launch
+* finds it at the same level whatever came before, at every corner and
+* temperature. Like the ramp hold it takes 1/200 of the cell's current during
+* the ramp, and the delay still follows the current.
+XMswhold  switch VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Load capacitor
 * About 8 fF in strong inversion from the ramp's start to past the trip point,
@@ -66,7 +74,8 @@ XMsource  source VBP  VDD    VDD  sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as
 XMswitch  switch IN   source VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMcascode ramp   VBPC switch VDD  sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XMflush   ramp   FLUSH VSSL  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMhold    switch VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMhold    ramp   VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMswhold  switch VBN   VSSL  VSS  sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMload    VDD    ramp VDD    VDD  sg13_lv_pmos w=0.7u  l=0.7u  ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 
 * gated output

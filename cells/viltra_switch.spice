@@ -12,7 +12,7 @@ XENBN ENB EN   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XHEAD VDDL ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.68p as=1.36p pd=6.72u ps=11.4u
 
 * footer
-* During a launch it carries the switch-node holds' current, and its width sets VSSL
+* During a launch it carries the holds' current, and its width sets VSSL
 * and with it the level every ramp starts from. At 32u the equivalent code at
 * tt moved by 0.85 LSB, so it stays at 4u.
 XFOOT VSSL EN  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u

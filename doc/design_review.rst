@@ -212,9 +212,9 @@ it, and stands in ``signoff/pending`` until then.
        checked at tt against a whole conversion with the control in the loop
        (design notes, section 2.9). That check failed by 0.43 LSB: after a
        flush the switch node of every crossed cell sat 43 mV above its rest
-       level, so the next step came early. Each cell's VBN sink now holds the
-       switch node at VSSL, and a step after a flush agrees with one from rest
-       within 0.03 LSB (design notes, section 2.11). All three corners still
+       level, so the next step came early. A second VBN sink in every cell
+       now holds the switch node at VSSL, and a step after a flush agrees
+       with one from rest within 0.045 LSB (design notes, section 2.11). All three corners still
        need about twice CI's CPU, so CI converts at tt alone.
      - ``make bench``'s device evaluations per fine cell crossed; the
        ``convert`` bench's ``equivalence_margin_lsb``; CI wall time in the

@@ -36,7 +36,7 @@ def wrap(words, first, indent="+ ", width=100):
 
 
 def hold_leg(cells):
-    """A cell unit into 200 copies of the cells' sink, diode-connected: VBN for the switch-node holds.
+    """A cell unit into 200 copies of the cells' sink, diode-connected: VBN for the ramp and switch-node holds.
 
     The leg's source and cascode are the cells' own, at the cells' own bias, and
     the diode is the cells' sink in parallel, so each sink takes 1/200 of a
@@ -45,7 +45,7 @@ def hold_leg(cells):
     hand). A quarter-size source and a 7.5u-wide diode gave 0.3 to 1.3 %,
     rising with the current.
     """
-    return ["", f"* Hold leg: VBN for the switch-node holds of the {cells} cells, off in PD with VBP",
+    return ["", f"* Hold leg: VBN for the ramp and switch-node holds of the {cells} cells, off in PD with VBP",
             "XMholds hold_src VBP  VDD      VDD sg13_lv_pmos w=2u    l=1u    ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u",
             "XMholdc VBN      VBPC hold_src VDD sg13_lv_pmos w=1u    l=0.25u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u",
             "XMholdd VBN      VBN  VSS      VSS sg13_lv_nmos w=0.15u l=4u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=200"]

@@ -115,9 +115,16 @@ On the present cells the conversion at ss, 27 °C with `trtol=7` still stopped w
 
 A copy of the step run of bit 7 on trial 87 at tt, 27 °C ran on through the flush and the next step (bit 6, trial 64) with the bias lines and the switch nodes written out (run by hand, 2026-12-25, schematic). 0.5 µs after the flush, at the next launch, the switch node of every cell that the first step had crossed sat at 0.565 V against 0.521 V at rest, 43 mV higher, and VBP 0.08 mV higher; the cells that it had not crossed, the ramps, the source nodes, VSSL and VBN were at their rest levels within a few µV. With the switch off, the switch node is held only by the cascode's subthreshold current into the held ramp, so it falls back from the flush's level along a logarithmic tail that has not ended in 0.5 µs. A switch node that starts higher needs less charge before the cascode conducts, so the crossed cells start their ramps sooner. The second step's MUX edge came 963.198 ns after its launch against 963.664 ns in the step run from rest, 0.47 ns or about 0.31 LSB early, as in the whole conversion. VBP, kicked by the flush and 0.08 mV high at the launch, slows the step a little and takes back part of it.
 
-The ramp holds of section 4.13 now hold the switch node instead: each cell's VBN sink goes from the switch node to VSSL. With the switch off, the sink pulls the node to VSSL within about 100 ns of a flush, in saturation and then in triode, and the cascode is then off. The switch's off current, which through the cascode charged the idle ramps at ff, 100 °C, flows into the sink, so the sink still keeps a waiting ramp from charging. During a ramp it takes the same 1/200 of the cell's current as before, from the switch node instead of the ramp. The idle switch node is at VSSL, so the bias deck no longer needs an idle cell for the macro's starting guess, and the guess is VSSL. A guess of 0.52 V for the switch nodes made the operating point fail.
+Three cures were tried in copies of that pair of runs and of the step from rest (bit 6 on trial 64), on the cells with the flush return of section 2.10 except the first (runs by hand, 2026-12-25, tt, 27 °C, schematic). The difference is the second step's MUX edge after its launch against the same step from rest; iterations are those of the step from rest, against 15,798 for the present cells' step in the convert bench of the CI run of section 2.9.
 
-In the same pair of runs on the new cells (runs by hand, 2026-12-25, schematic) the switch nodes sat at 0.040 mV at rest and 0.041 mV at the second launch. The second step's MUX edge came 977.744 ns after its launch against 977.694 ns from rest, 0.05 ns or about 0.03 LSB late, the remainder of VBP's tail (0.09 mV high at the launch); with the flush return of section 2.10, 977.674 ns against 977.614 ns. The line is 1.5 % slower, since the switch node now starts at VSSL, and the runs took 12 % more Newton iterations (46,986 against 41,817 for the pair, 17,370 against 15,798 for the step from rest): the idle ramps now stay where FLUSH's fall kicks them, about 29 mV below VSSL, and the switch node swings from VSSL at every switch-on. The convert bench's equivalence check on these cells is the figure of record; its run is named in the pending list and the README.
+| Cure | Second step against rest | Iterations from rest | PSP instances |
+|---|---|---|---|
+| None (present cells) | −0.466 ns, about −0.31 LSB | 15,798 | 3,954 |
+| The ramp hold moved to the switch node | +0.050 ns | 17,370 | 3,954 |
+| A minimum NMOS on FLUSH from the switch node to VSSL, beside the ramp hold | +0.128 ns | 16,879 | 4,218 |
+| A second VBN sink on the switch node, beside the ramp hold (chosen) | +0.068 ns, about +0.045 LSB | 17,713 | 4,218 |
+
+All three leave the switch nodes at their rest level at the next launch within a few µV; what remains is VBP's tail, 0.09 mV high at the launch, and the run-to-run spread of the edge's time, about 0.04 LSB between a whole conversion's first step and the same step run alone (section 2.9). The moved hold costs no device, but the idle ramps then stay where FLUSH's fall kicks them, 29 mV below VSSL at tt, and only the flush device's off current brings them back, which it does at ff, 100 °C (−24 mV at 0.3 µs, +1 mV at 0.9 µs, +11 mV at 1.5 µs into a launch on trial 128, run by hand, schematic) but not at tt: the start of every fine ramp would move with temperature, the drift that the ramp holds of section 4.13 took out. The FLUSH clamp leaves the switch node where FLUSH's fall kicks it, 40 mV below VSSL at tt, and at ff, 100 °C to the switch's off current during a launch, so the dead time of a cell would move with temperature as before. The second sink holds the switch node at VSSL at every corner and temperature through the launch, and its step after a flush agrees best. Every cell of both lines now has it (`XMswhold`): the line is 1.8 % slower, since the switch node now starts from VSSL, a step takes about 12 % more Newton iterations, and each iteration evaluates 6.7 % more instances. The idle switch node is at VSSL, so the bias deck no longer needs an idle cell for the macro's starting guess, and the guess is VSSL; a guess of 0.52 V made the operating point fail. The convert bench's equivalence check on these cells is the figure of record; its run is named in the pending list and the README.
 
 ## 3 Bias core
 
@@ -335,7 +342,7 @@ The share does not set the rise of b, since half the share gives the same b, and
 
 b is over the limit of 3 % at every corner, as before, and stays in the pending list as `cell_scaling`.
 
-The sinks now hold the switch node instead of the ramp (section 2.11); the figures of this section are those of the ramp holds, and the `cell` bench of the next CI run gives the cell's on the switch-node holds.
+Every cell now has a second sink, on its switch node (section 2.11); the figures of this section are those of the ramp holds alone, and the `cell` bench of the next CI run gives the cell's with both.
 
 ## 5 MUX and comparator
 

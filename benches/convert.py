@@ -29,6 +29,8 @@ do not fit in CI's time (design notes, section 2.9). The plan all converts at
 every corner. Every run keeps ngspice's trtol of 7 at every corner: the
 flush return of viltra_switch carries the whole runs at ss and ff past their
 flushes, where they stopped at 7 before (design notes, sections 2.7 and 2.10).
+A step run that still stops with "timestep too small" runs again at trtol 1,
+and the bench prints it and counts it per conversion.
 """
 
 import os
@@ -49,6 +51,11 @@ from run_pool import Stopped  # noqa: E402
 
 TEMPS = {"cold": 0, "room": 27, "hot": 100}
 EQUIVALENCE_LSB = 0.1
+
+# step runs keep ngspice's trtol; one that stops runs again at the cut that the
+# XSPICE bridges would make
+STEP_TRTOL = 7
+RETRY_TRTOL = 1
 
 # corners at which each plan converts
 PLANS = {"ci": ("tt",), "all": ("tt", "ss", "ff")}
@@ -132,13 +139,26 @@ def main():
             # the split conversion of the equivalence check runs each step to its MUX edge
             checked = corner == "tt" and name == "room"
             equivalent, cell_ns = predict(name)
-            margins, costs = {}, []
+            margins, costs, retries = {}, [], []
 
             def step(bit, trial):
                 image = build_step_control(folder, trial, bit)
-                log = run(folder / f"step_{name}_{bit}_{trial}", step_deck(
-                    TEMPS[name], trim, image.name, points[name].result(), trial, bit, checked), [image],
-                    priority=measure.cells_crossed(trial) + COARSE_PRIORITY)
+                priority = measure.cells_crossed(trial) + COARSE_PRIORITY
+                try:
+                    log = run(folder / f"step_{name}_{bit}_{trial}", step_deck(
+                        TEMPS[name], trim, image.name, points[name].result(), trial, bit, checked), [image],
+                        priority=priority)
+                except RuntimeError as error:
+                    # a run that stops at a failed time point never recovers (design notes,
+                    # section 2.7); the step runs again at trtol 1, the tighter step control
+                    if "timestep too small" not in str(error).lower():
+                        raise
+                    print(f"# {name} step {bit}, trial {trial}: stopped at trtol {STEP_TRTOL}, runs again at "
+                          f"trtol {RETRY_TRTOL}: {error}", flush=True)
+                    retries.append((bit, trial))
+                    log = run(folder / f"step_{name}_{bit}_{trial}_trtol{RETRY_TRTOL}", step_deck(
+                        TEMPS[name], trim, image.name, points[name].result(), trial, bit, checked,
+                        trtol=RETRY_TRTOL), [image], priority=priority)
                 kept, margins[(bit, trial)] = sar.step_result(log, vdd)
                 costs.append(measure.run_cost(log))
                 return kept
@@ -148,7 +168,7 @@ def main():
                 return {key: future.result() for key, future in futures.items()}
 
             code, rounds, known = sar.speculate(equivalent, decide)
-            return code, rounds, len(known), margins, costs, equivalent, cell_ns
+            return code, rounds, len(known), margins, costs, equivalent, cell_ns, retries
 
         splits = {name: pool.submit(split, name) for name in TEMPS}
         results = {name: future.result() for name, future in splits.items()}
@@ -158,7 +178,7 @@ def main():
 
     # split conversions
     codes = {}
-    for name, (code, rounds, runs, margins, costs, equivalent, cell_ns) in results.items():
+    for name, (code, rounds, runs, margins, costs, equivalent, cell_ns, retries) in results.items():
         codes[name] = code
         print(f"code_{name} = {code}")
         print(f"# {name}: launch's equivalent code {equivalent:.3f}, {rounds} rounds, {runs} step runs, "
@@ -166,6 +186,7 @@ def main():
               f"{sum(cost['iterations'] for cost in costs):.0f} iterations")
         print(f"rounds_{name} = {rounds}")
         print(f"step_runs_{name} = {runs}")
+        print(f"step_retries_{name} = {len(retries)}")
         for (bit, trial), margin in sorted(margins.items(), reverse=True):
             shown = "no MUX edge before the run's end" if margin is None else \
                 f"{margin:.0f} ps, {margin / (cell_ns * 1e3):+.3f} LSB"
@@ -178,7 +199,7 @@ def main():
     print(f"code_first = {first}")
     print(f"# wake_{own}: {measure.run_cost(wake_log)}")
     print(f"first_code_error_lsb = {measure.first_code_error(first, codes[own])}")
-    _, _, _, margins, _, _, cell_ns = results[own]
+    _, _, _, margins, _, _, cell_ns, _ = results[own]
     difference, steps = sar.largest_difference(margins, sar.conversion_margins(wake_log, first), cell_ns * 1e3)
     print(f"wake_margin_difference_lsb = {difference:.4f}")
     print(f"# the wake run's steps against the split steps of the same trial code: {steps} compared")
@@ -189,7 +210,7 @@ def main():
         sequential = code_of(whole_log, vdd)
         print(f"code_whole_room = {sequential}")
         print(f"# whole_room: {measure.run_cost(whole_log)}")
-        _, _, _, margins, _, _, cell_ns = results["room"]
+        _, _, _, margins, _, _, cell_ns, _ = results["room"]
         difference, steps = sar.largest_difference(margins, sar.conversion_margins(whole_log, sequential),
                                                    cell_ns * 1e3)
         print(f"equivalence_margin_lsb = {difference:.4f}")

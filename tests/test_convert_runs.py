@@ -215,3 +215,39 @@ def test_whole_runs_on_another_tap_are_stopped_and_run_again(tmp_path, monkeypat
     found = figures(capsys.readouterr().out)
     assert found["trim_tap"] == "5" and found["code_room"] == found["code_whole_room"] == "86"
     assert "wake_room_trim5" in runs and "whole_room_trim5" in runs
+
+
+def test_a_step_that_stops_runs_again_at_trtol_1(tmp_path, monkeypatch, capsys):
+    runs = []
+    inner = circuit({0.0: 45.3, 27.0: 83.6, 100.0: 193.5}, runs=runs)
+
+    texts = {}
+
+    def run(folder, text, files=(), stop=None, priority=0):
+        texts[folder.name] = text
+        if folder.name == "step_hot_6_192":
+            runs.append(folder.name)
+            raise RuntimeError("step_hot_6_192: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 8e-07")
+        return inner(folder, text, files, stop, priority)
+
+    bench(tmp_path, monkeypatch, "tt", 27, run)
+    convert.main()
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert "step_hot_6_192_trtol1" in runs and found["step_retries_hot"] == "1" and found["step_retries_room"] == "0"
+    assert found["code_hot"] == "193"
+    assert "set xtrtol=7" in texts["step_hot_6_192"] and "set xtrtol=1" in texts["step_hot_6_192_trtol1"]
+    assert "runs again at trtol 1" in out
+
+
+def test_a_step_that_fails_otherwise_fails_the_bench(tmp_path, monkeypatch):
+    inner = circuit({0.0: 45.3, 27.0: 83.6, 100.0: 193.5})
+
+    def run(folder, text, files=(), stop=None, priority=0):
+        if folder.name == "step_hot_6_192":
+            raise RuntimeError("step_hot_6_192: ngspice failed: Error: measure  mux_at  when(WHEN) : out of interval")
+        return inner(folder, text, files, stop, priority)
+
+    bench(tmp_path, monkeypatch, "tt", 27, run)
+    with pytest.raises(RuntimeError, match="out of interval"):
+        convert.main()

@@ -388,9 +388,11 @@ def launch_deck(temp, trim, selected, point, vdd=None, step=None):
 
     It starts from the operating point of the idle macro with CLK low, so the
     launch needs no settling time before it. The segments up to the selected
-    tap's are enabled, as in a conversion step.
+    tap's are enabled, as in a conversion step. The run lasts two periods, so
+    that tap 95 still falls within it on a trim tap whose equivalent code lies
+    far below the line's, as the check launch on tap 6 at ss does.
     """
-    stop_ns = LAUNCH_NS + 1.6 * PERIOD_NS
+    stop_ns = LAUNCH_NS + 2.0 * PERIOD_NS
     half = corner_vdd(vdd) / 2
     inputs = {"CLK": False, "EN": True, "LAUNCH": False, "PRE": False, **trim_levels(trim), **select_levels(selected)}
     options = LAUNCH_OPTIONS if step is None else REFERENCE_OPTIONS

@@ -126,6 +126,21 @@ Three cures were tried in copies of that pair of runs and of the step from rest 
 
 All three leave the switch nodes at their rest level at the next launch within a few µV; what remains is VBP's tail, 0.09 mV high at the launch, and the run-to-run spread of the edge's time, about 0.04 LSB between a whole conversion's first step and the same step run alone (section 2.9). The moved hold costs no device, but the idle ramps then stay where FLUSH's fall kicks them, 29 mV below VSSL at tt, and only the flush device's off current brings them back, which it does at ff, 100 °C (−24 mV at 0.3 µs, +1 mV at 0.9 µs, +11 mV at 1.5 µs into a launch on trial 128, run by hand, schematic) but not at tt: the start of every fine ramp would move with temperature, the drift that the ramp holds of section 4.13 took out. The FLUSH clamp leaves the switch node where FLUSH's fall kicks it, 40 mV below VSSL at tt, and at ff, 100 °C to the switch's off current during a launch, so the dead time of a cell would move with temperature as before. The second sink holds the switch node at VSSL at every corner and temperature through the launch, and its step after a flush agrees best. Every cell of both lines now has it (`XMswhold`): the line is 1.8 % slower, since the switch node now starts from VSSL, a step takes about 12 % more Newton iterations, and each iteration evaluates 6.7 % more instances. The idle switch node is at VSSL, so the bias deck no longer needs an idle cell for the macro's starting guess, and the guess is VSSL; a guess of 0.52 V made the operating point fail. The convert bench's equivalence check on these cells is the figure of record; its run is named in the pending list and the README.
 
+### 2.12 The first CI run on the switch-node holds
+
+A run of `.ci/run` on a clean clone with an empty HOME on the cells of section 2.11 (2026-12-25, 88 minutes, schematic) ended SIGNOFF FAIL: the convert bench at tt stopped when the step run of bit 6 on trial 192 at 100 °C stopped with "timestep too small" 0.839 µs into its launch, where the coarse line hands the edge to the fine line (section 2.7). Such a run never recovers (finding 22 of the design review), so a step run that stops now runs again at `trtol=1`, the cut that the XSPICE bridges would make, and the bench prints and counts each such rerun. Its other runs gave:
+
+- the trim search at tt: equivalent code 75.152 on the middle tap, τ 1.7077 ns, M' 510.42, tap 3 chosen; the slower line moved the code at 27 °C down by about 12.5 codes;
+- the whole conversion at 27 °C and the wake run: code 75 both (4,785 and 4,905 CPU-s, 179,431 and 183,612 Newton iterations, against 170,186 and 173,901 on the cells before);
+- the whole conversion's steps against the split steps of the same trial code: −0.004 to +0.135 ns, largest 0.079 LSB, under the check's 0.1; the wake run's, −0.008 to +0.180 ns, largest 0.106 LSB (printed, not a limit);
+- at ss the trim search stopped: on tap 6, far below the line's code, tap 95 fell after the launch deck's end at 1.6 periods; the launch decks now run two periods;
+- `supply` 0.01279 °C/mV at tt (met; the stretch aim of 0.01 missed), `noise` 0.229 to 0.230 °C rms, and `standby`, `wake_bias`, `loop_phase_margin` and `startup` met.
+
+The whole runs took about 77 minutes beside the other runs. At the end of the bench five or six runs were alive: the pool admits eight less signoff's other jobs, which it counts as deck runs even after they have ended, so the last step runs waited for slots that no run used.
+
+The next run of `.ci/run` on a clean clone, with the reruns and the two-period launches (2026-12-25, 4,571 s, schematic), ran every conversion at tt through. Two step runs at 100 °C, bit 6 on trial 192 and bit 0 on trial 173, stopped at `trtol=7` at 0.839 µs, at the same handoff, and ran through at `trtol=1`. The bench gave split codes 40, 75 and 173 at 0, 27 and 100 °C, valid, 0.752 °C/LSB (launches' equivalent codes 40.615, 75.152 and 174.347; one round of eight step runs at 0 and 27 °C, 2,286 and 3,532 CPU-s, and two rounds of nine at 100 °C, 7,714 CPU-s), the whole conversion 75 with its margins within 0.0814 LSB of the split ones, the wake run 75 (first-code error 0 LSB, margins within 0.1077 LSB), and 45.52 + 1.22 = 46.73 µW. signoff voided the bench all the same, since its output reported the stopped runs; so `function_typical` and `power_active` stand in the pending list with these figures until the handoff passes at `trtol=7`. At ss and ff the trim searches ran through: equivalent code −24.61 and 247.81 on the middle tap, τ 2.296 and 1.282 ns, M' 460.1 and 532.3, taps 0 and 6 chosen, prediction errors 0.333 and 0.265 LSB.
+
+
 ## 3 Bias core
 
 ### 3.1 OTA gain

@@ -214,7 +214,8 @@ it, and stands in ``signoff/pending`` until then.
        flush the switch node of every crossed cell sat 43 mV above its rest
        level, so the next step came early. A second VBN sink in every cell
        now holds the switch node at VSSL, and a step after a flush agrees
-       with one from rest within 0.045 LSB (design notes, section 2.11). All three corners still
+       with one from rest within 0.045 LSB (design notes, section 2.11); in
+       CI the check gives 0.081 LSB (section 2.12). All three corners still
        need about twice CI's CPU, so CI converts at tt alone.
      - ``make bench``'s device evaluations per fine cell crossed; the
        ``convert`` bench's ``equivalence_margin_lsb``; CI wall time in the
@@ -227,9 +228,12 @@ it, and stands in ``signoff/pending`` until then.
        fails: a 5 ns largest step, since a 20 ns step into the coarse output's
        bend failed at 197 ns in the launch (design notes, section 2.8). The
        simulator is not patched.
-     - every launch, step run and conversion runs through or fails its
-       bench; the whole runs at ss and ff run at the tt settings with the
-       flush return of finding 23 (``make convert CORNER=ss`` and ``ff``)
+     - every launch and conversion runs through or fails its bench; a step
+       run that stops runs again at ``trtol=1``, printed and counted, and
+       signoff voids the bench that reports it (two at tt, 100 °C, design
+       notes, section 2.12); the whole runs at ss and ff run at the tt
+       settings with the flush return of finding 23 (``make convert
+       CORNER=ss`` and ``ff``)
    * - 23
      - At ss and ff the conversions stop at a flush at ``trtol=7``.
      - medium

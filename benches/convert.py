@@ -143,11 +143,15 @@ def main():
 
             def step(bit, trial):
                 image = build_step_control(folder, trial, bit)
-                priority = measure.cells_crossed(trial) + COARSE_PRIORITY
+                folder_name = f"step_{name}_{bit}_{trial}"
+
+                def attempt(suffix, trtol):
+                    return run(folder / f"{folder_name}{suffix}", step_deck(
+                        TEMPS[name], trim, image.name, points[name].result(), trial, bit, checked, trtol=trtol),
+                        [image], priority=measure.cells_crossed(trial) + COARSE_PRIORITY)
+
                 try:
-                    log = run(folder / f"step_{name}_{bit}_{trial}", step_deck(
-                        TEMPS[name], trim, image.name, points[name].result(), trial, bit, checked), [image],
-                        priority=priority)
+                    log = attempt("", STEP_TRTOL)
                 except RuntimeError as error:
                     # a run that stops at a failed time point never recovers (design notes,
                     # section 2.7); the step runs again at trtol 1, the tighter step control
@@ -156,9 +160,7 @@ def main():
                     print(f"# {name} step {bit}, trial {trial}: stopped at trtol {STEP_TRTOL}, runs again at "
                           f"trtol {RETRY_TRTOL}: {error}", flush=True)
                     retries.append((bit, trial))
-                    log = run(folder / f"step_{name}_{bit}_{trial}_trtol{RETRY_TRTOL}", step_deck(
-                        TEMPS[name], trim, image.name, points[name].result(), trial, bit, checked,
-                        trtol=RETRY_TRTOL), [image], priority=priority)
+                    log = attempt(f"_trtol{RETRY_TRTOL}", RETRY_TRTOL)
                 kept, margins[(bit, trial)] = sar.step_result(log, vdd)
                 costs.append(measure.run_cost(log))
                 return kept

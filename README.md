@@ -68,7 +68,7 @@ The search picks the tap whose predicted code at 27 °C is nearest 83; at ss tha
 
 The active power is the mean supply current of the analog half over the steps of the settled conversion at 27 °C, plus that of the control as kit cells through a conversion of its own (DEC alternating in place of the comparator), both at 1.2 V; the whole macro with the control as kit cells is not simulated through a conversion (`power_whole_kit` in the pending list).
 
-The `supply` bench launches at 1.08, 1.2 and 1.32 V at 27 °C and refers the change of the equivalent code to °C through the gain of its own launches at 0 and 100 °C on the same tap, not the first-order curve's, which overstates it: at tt 85.70, 87.63 and 85.95 with 1.482 LSB/°C, or 0.0108 °C/mV against 0.03 (met; the stretch aim of 0.01 is missed; 0.01104 in the CI run of section 2, with the holds' sinks on VSSL), and outside the row 102.78, 116.87 and 122.13 with 1.398 LSB/°C at ss, 0.0841 °C/mV, and 89.98, 87.12 and 83.87 with 1.512 LSB/°C at ff, 0.0179 °C/mV (`signoff sim supply`, 2026-12-24, schematic). The `noise` bench refers the .noise of the replica cell current, averaged over one traversal, through the gain of its own launches at 0 and 100 °C likewise: 0.231, 0.231 and 0.226 °C rms at tt, ss and ff against 0.15 (`signoff sim noise`, 2026-12-24, schematic). The causes are in the pending list.
+The `supply` bench launches at 1.08, 1.2 and 1.32 V at 27 °C and refers the change of the equivalent code to °C through the gain of its own launches at 0 and 100 °C on the same tap, not the first-order curve's, which overstates it: at tt 85.70, 87.63 and 85.95 with 1.482 LSB/°C, or 0.0108 °C/mV against 0.03 (met; the stretch aim of 0.01 is missed; 0.01279 in the CI run of section 2), and outside the row 102.78, 116.87 and 122.13 with 1.398 LSB/°C at ss, 0.0841 °C/mV, and 89.98, 87.12 and 83.87 with 1.512 LSB/°C at ff, 0.0179 °C/mV (`signoff sim supply`, 2026-12-24, schematic). The `noise` bench refers the .noise of the replica cell current, averaged over one traversal, through the gain of its own launches at 0 and 100 °C likewise: 0.231, 0.231 and 0.226 °C rms at tt, ss and ff against 0.15 (`signoff sim noise`, 2026-12-24, schematic). The causes are in the pending list.
 
 The block benches that no row names gave the figures below in `make blocks` (`signoff sim` of resistors, mux and saff at every corner, schematic, 2026-12-22). The MUX and the comparator have not changed since. The `ratio` bench was not rerun on the present lines, and its earlier figures are left out; the trim launches above give τ and M' instead. The `cell` bench (`make blocks`) measures the delay cells against their current, the load's C–V and the steps per cell at tt, ss and ff; its figures are in the design notes, sections 4.11 and 4.13.
 
@@ -81,7 +81,7 @@ The block benches that no row names gave the figures below in `make blocks` (`si
 | Comparator CK-to-Q, worst edge (ps) | 311 | 519 | 212 |
 | Comparator decisions, preset and near-edge cases right | yes | yes | yes |
 
-In PD the control's sequencer sits on its own supply behind a PMOS header, and its outputs are held low by isolation gates on the always-on supply. The `standby` row of the table gives the macro's current at ff, 1.32 V, 100 °C with the clock held low and high, against 2.34 µA before the header. Behind the header the control still raises READY at the eighth rising CLK edge after PD falls, in a transient of the control as kit cells through the PD release and a conversion (run by hand at tt, ss and ff, schematic), and the logic bench checks that no output is unknown after reset. CODE is cleared in PD. Keeping it needs eight always-on flip-flops with their hold multiplexers and a separate RST_N synchronizer, which drew 0.54 µA more in a copy of the standby deck (run by hand, schematic), so the total would pass the 0.7 µA up to which CODE would have been kept. The split below comes from a copy of the standby deck with a zero-volt source in the supply of each part (run by hand, ff, 1.32 V, 100 °C, 2026-12-24, schematic, with VDDL's PD clamp of design notes, section 3.7); its totals are those of the `standby` bench (`signoff sim standby --corner ff`, same day).
+In PD the control's sequencer sits on its own supply behind a PMOS header, and its outputs are held low by isolation gates on the always-on supply. The `standby` row of the table gives the macro's current at ff, 1.32 V, 100 °C with the clock held low and high, against 2.34 µA before the header. Behind the header the control still raises READY at the eighth rising CLK edge after PD falls, in a transient of the control as kit cells through the PD release and a conversion (run by hand at tt, ss and ff, schematic), and the logic bench checks that no output is unknown after reset. CODE is cleared in PD. Keeping it needs eight always-on flip-flops with their hold multiplexers and a separate RST_N synchronizer, which drew 0.54 µA more in a copy of the standby deck (run by hand, schematic), so the total would pass the 0.7 µA up to which CODE would have been kept. The split below comes from a copy of the standby deck with a zero-volt source in the supply of each part (run by hand, ff, 1.32 V, 100 °C, 2026-12-24, schematic, with VDDL's PD clamp of design notes, section 3.7), on the cells before the ramp holds and the flush return, so its totals lie below the present total, which the `standby` row of the table gives.
 
 | Part | Clock low (µA) | Clock high (µA) |
 |---|---|---|

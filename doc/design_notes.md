@@ -140,6 +140,8 @@ The whole runs took about 77 minutes beside the other runs. At the end of the be
 
 The next run of `.ci/run` on a clean clone, with the reruns and the two-period launches (2026-12-25, 4,571 s, schematic), ran every conversion at tt through. Two step runs at 100 °C, bit 6 on trial 192 and bit 0 on trial 173, stopped at `trtol=7` at 0.839 µs, at the same handoff, and ran through at `trtol=1`. The bench gave split codes 40, 75 and 173 at 0, 27 and 100 °C, valid, 0.752 °C/LSB (launches' equivalent codes 40.615, 75.152 and 174.347; one round of eight step runs at 0 and 27 °C, 2,286 and 3,532 CPU-s, and two rounds of nine at 100 °C, 7,714 CPU-s), the whole conversion 75 with its margins within 0.0814 LSB of the split ones, the wake run 75 (first-code error 0 LSB, margins within 0.1077 LSB), and 45.52 + 1.22 = 46.73 µW. signoff voided the bench all the same, since its output reported the stopped runs; so `function_typical` and `power_active` stand in the pending list with these figures until the handoff passes at `trtol=7`. At ss and ff the trim searches ran through: equivalent code −24.61 and 247.81 on the middle tap, τ 2.296 and 1.282 ns, M' 460.1 and 532.3, taps 0 and 6 chosen, prediction errors 0.333 and 0.265 LSB.
 
+A later run of `.ci/run` on a clean clone on the same cells and benches (2026-12-26, 6,642 s, SIGNOFF OPEN, schematic) took 1.5 to 1.7 times the CPU seconds of that run for each step run (the eight at 27 °C 643 to 1,003 s each, against 3,532 CPU-s for all eight before), on a slower machine. The same two step runs at 100 °C stopped at `trtol=7`; the rerun of trial 192 at `trtol=1` took 2,109 CPU-s, and the bench reached its 100-minute limit with steps at 0 °C still running and trial 173 not yet rerun, so signoff gave every row of the bench no value. The noise launches at ff, which waited for the bench's runs, ended about 10 minutes later. Cause: on such a machine the conversions at tt, with the whole runs holding two slots throughout, need more than the bench's 100 minutes. Fix: none yet; the step runs must shrink and stop without a rerun (`function_typical` in the pending list).
+
 
 ## 3 Bias core
 

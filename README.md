@@ -106,7 +106,7 @@ In PD the control's sequencer sits on its own supply behind a PMOS header, and i
 
 The cells cut the instances by 14 %, and the ramp holds put back 7 %, one device a cell and a leg a line; a fine cell crossed still takes about 25 accepted steps and 120 iterations (`cell` bench at tt), and the largest step fell from 20 to 5 ns, which adds steps in the quiet half-periods (design notes, section 2.8). The switch-node holds of design notes section 2.11 add another device a cell, 4,218 instances in a conversion, and the whole conversion at 27 °C in CI took 179,431 iterations against 170,186 before; `make bench` has not been run on them. So the budget stands over four times over (`sim_budget` in the pending list; design notes, section 2.6, with the five attempts so far). CPU time also grows with the load of the machine: the same trim launch took 335 CPU-s beside four other runs (run by hand) and 612 CPU-s beside about a dozen (an earlier run of `.ci/run`), schematic.
 
-The last run of `.ci/run` on a clean clone with an empty HOME took 6,642 s, 111 minutes, on 8 cores (2026-12-26, on the present cells and benches, schematic), over the 100 minutes that CI should keep to, and returned SIGNOFF OPEN. At tt the convert bench reached its 100-minute limit with step runs at 0 °C still running: the rerun at `trtol=1` of the step on trial 192 at 100 °C, which stopped at `trtol=7` again, took 2,118 s, and the step on trial 173 at 100 °C stopped at `trtol=7` again just before the limit. So every row of that bench gave no value, each stands in the pending list, and the noise launches at ff, which waited for the bench's runs, ran on for about 10 minutes after it. The table of section 2 comes from an earlier run on the first cut of the switch-node holds (88 minutes, SIGNOFF FAIL at the stopped step run), whose figures outside the convert bench the last run repeated (supply 0.01279 °C/mV, noise 0.22879 to 0.23006 °C rms, standby 0.8362 µA). signoff runs four jobs, and the command benches' ngspice runs share one pool under build/run-slots that admits eight less the jobs that are no command bench, longest run first (design notes, section 2.9). The whole conversion and the wake run at tt, the longest runs, took about 77 minutes each in earlier runs and 90 to 97 in the last; the history of the earlier runs is in the design notes, sections 2.9 and 2.12.
+The last run of `.ci/run` on a clean clone with an empty HOME took 6,642 s, 111 minutes, on 8 cores (2026-12-26, on the present cells and benches, schematic), over the 100 minutes that CI should keep to, and returned SIGNOFF OPEN. At tt the convert bench reached its 100-minute limit with step runs at 0 °C still running, so every row of that bench gave no value and each stands in the pending list (design notes, section 2.12). The table of section 2 comes from an earlier run on the first cut of the switch-node holds (88 minutes, SIGNOFF FAIL at the stopped step run), whose figures outside the convert bench the last run repeated (supply 0.01279 °C/mV, noise 0.22879 to 0.23006 °C rms, standby 0.8362 µA). signoff runs four jobs, and the command benches' ngspice runs share one pool under build/run-slots that admits eight less the jobs that are no command bench, longest run first (design notes, section 2.9). The whole conversion and the wake run at tt, the longest runs, took about 77 minutes each in earlier runs and 90 to 97 in the last; the history of the earlier runs is in the design notes, sections 2.9 and 2.12.
 
 ## 4 Set-up
 
